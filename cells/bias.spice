@@ -1,0 +1,49 @@
+* ----------------------------------------------------------------------------
+* bias.spice  constant-gm bias reference with start-up
+* ----------------------------------------------------------------------------
+* nbias sets every tail and sink: a unit sink (nfet_01v8 w=4 l=1) carries
+* about 10 uA at tt, and gm*R of the unit stays flat over corners.
+
+.subckt bias nbias vdda vssa
+
+* ============================================================================
+* Core, 10 uA a branch
+* ============================================================================
+* unit diode, same size as every sink it sets
+xm1   ncore  ncore  vssa  vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* K = 4, four matched units so gm1 = 1/rs
+xm2a  pcore  ncore  nrs   vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2b  pcore  ncore  nrs   vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2c  pcore  ncore  nrs   vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2d  pcore  ncore  nrs   vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* rs about 6.7 kOhm sets 10 uA
+xrs   nrs    vssa   vssa  sky130_fd_pr__res_high_po w=1 l=20
+* wide PMOS mirror keeps vsg near 1.2 V for headroom at 1.71 V
+xm3   ncore  pcore  vdda  vdda  sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm4   pcore  pcore  vdda  vdda  sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ============================================================================
+* Output branch, 40 uA into four unit diodes
+* ============================================================================
+* Four times the core current charges the sinks' gates (about 12 pF) fast.
+xm5a  nbias  pcore  vdda  vdda  sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm5b  nbias  pcore  vdda  vdda  sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm5c  nbias  pcore  vdda  vdda  sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm5d  nbias  pcore  vdda  vdda  sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm6a  nbias  nbias  vssa  vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6b  nbias  nbias  vssa  vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6c  nbias  nbias  vssa  vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6d  nbias  nbias  vssa  vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ============================================================================
+* Start-up
+* ============================================================================
+* With the core off, the weak pull-up holds kick high and xs3 draws current
+* through the PMOS diode. Once ncore rises, xs2 pulls kick to ground.
+* about 0.4 uA, far below what xs2 sinks
+xs1   kick   vssa   vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* quarter unit, 2.5 uA at the operating point
+xs2   kick   ncore  vssa  vssa  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3   pcore  kick   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends bias
