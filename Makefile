@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------------
+# Makefile  LIZFA build and test targets
+# ----------------------------------------------------------------------------
+
+IVERILOG ?= iverilog
+PYTHON   ?= python3
+
+LOGIC_SOURCES = rtl/lizfa_logic.sv rtl/lizfa_cosim.sv
+LOGIC_IMAGE   = build/logic/lizfa_cosim.vvp
+
+.PHONY: all logic test clean
+
+all: logic
+
+# ============================================================================
+# Logic image for ngspice d_cosim
+# ============================================================================
+
+logic: $(LOGIC_IMAGE)
+
+$(LOGIC_IMAGE): $(LOGIC_SOURCES)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s lizfa_cosim -o $@ $(LOGIC_SOURCES)
+
+# ============================================================================
+# Tests
+# ============================================================================
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build/logic
