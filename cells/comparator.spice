@@ -1,0 +1,166 @@
+* ----------------------------------------------------------------------------
+* comparator.spice  PMOS-input StrongARM comparator with signed trim
+* ----------------------------------------------------------------------------
+
+.subckt comparator inp inn cm clk cal trim0 trim1 trim2 trim3 trim4 out nbias vdda vssa
+
+* ============================================================================
+* Clock
+* ============================================================================
+* The integrating nodes are released about 0.6 ns (tt) after the tail switch
+* closes. The tail step kicks both gates by some 0.4 V, and holding da and db
+* at ground until the gates settle keeps that kick out of the decision, so the
+* offset does not depend on which path (series or shunt) feeds the gates.
+
+xclkp     clkb   clk    vdda   vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; drives the tail switch, the output resets and the delay
+xclkn     clkb   clk    vssa   vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdly1p    clkd   clkb   vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long channel sets the release delay
+xdly1n    clkd   clkb   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdly2p    clkbd  clkd   vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; minimum inverter
+xdly2n    clkbd  clkd   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ============================================================================
+* Cal and trim buffers
+* ============================================================================
+
+xcalp1    calb   cal    vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; minimum
+xcaln1    calb   cal    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcalp2    calx   calb   vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcaln2    calx   calb   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim0p1  t0b    trim0  vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; minimum
+xtrim0n1  t0b    trim0  vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim0p2  t0     t0b    vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim0n2  t0     t0b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim1p1  t1b    trim1  vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim1n1  t1b    trim1  vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim1p2  t1     t1b    vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim1n2  t1     t1b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim2p1  t2b    trim2  vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim2n1  t2b    trim2  vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim2p2  t2     t2b    vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim2n2  t2     t2b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim3p1  t3b    trim3  vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim3n1  t3b    trim3  vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim3p2  t3     t3b    vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim3n2  t3     t3b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim4p1  t4b    trim4  vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim4n1  t4b    trim4  vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim4p2  t4     t4b    vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim4n2  t4     t4b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ============================================================================
+* Input switches
+* ============================================================================
+* While cal is high the series gates open and each input goes to cm through
+* its own resistor, so the gates see about the same source resistance in
+* both modes.
+
+xsera     ip     calb   inp    vssa  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; wide, so its own mismatch moves little of the kickback current
+xserap    ip     calx   inp    vdda  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsha      ip     calx   sa     vssa  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshap     ip     calb   sa     vdda  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrsha     sa     cm     vssa         sky130_fd_pr__res_high_po w=2 l=5.9  ; about 1.1 kOhm like a ring tap, wide for matching
+xserb     in     calb   inn    vssa  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xserbp    in     calx   inn    vdda  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xshb      in     calx   sb     vssa  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshbp     in     calb   sb     vdda  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrshb     sb     cm     vssa         sky130_fd_pr__res_high_po w=2 l=5.9
+xccm      cm     vssa   sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; about 1 pF holds cm against kickback
+
+* ============================================================================
+* Tail
+* ============================================================================
+
+xsink     pbias  nbias  vssa   vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; unit sink, 10 uA
+xdio      pbias  pbias  vdda   vdda  sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; vsg about 1 V at 10 uA
+xtail     tsw    pbias  vdda   vdda  sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 32 units, about 0.3 mA while clk is high
+xsw       tail   clkb   tsw    vdda  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; drops under 0.1 V at full tail current
+
+* ============================================================================
+* StrongARM core
+* ============================================================================
+* The pair and the latch PMOS sit in their own wells tied to source, which
+* lowers their threshold for headroom at 1.71 V.
+
+* input pair
+xina      da     ip     tail   tail  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; about 2.4 um2 each for matching
+xinb      db     in     tail   tail  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* latch
+xlpa      qa     qb     da     da    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpb      qb     qa     db     db    sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlna      qa     qb     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlnb      qb     qa     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reset
+xrda      da     clkbd  vssa   vssa  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; holds da and db near ground against the full tail current
+xrdb      db     clkbd  vssa   vssa  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrqa      qa     clkb   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum
+xrqb      qb     clkb   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ============================================================================
+* SR latch and output
+* ============================================================================
+* Inverters isolate qa and qb from the latch, whose input load depends on
+* the stored state and otherwise adds a few mV of hysteresis.
+
+xbufap    ia     qa     vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; minimum
+xbufan    ia     qa     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbufbp    ib     qb     vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbufbn    ib     qb     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsp1      q      ia     vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsp2      q      qn     vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsn1      q      ia     sm     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsn2      sm     qn     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrp1      qn     ib     vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrp2      qn     q      vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrn1      qn     ib     rm     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrn2      rm     q      vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoutp     out    q      vdda   vdda  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; drives the logic input and its wire
+xoutn     out    q      vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ============================================================================
+* Trim
+* ============================================================================
+* A unit is the difference between one 1x1 um MIM to ground (switch on) and
+* two in series (switch off), about 1.3 fF, half the smallest MIM. The off
+* halves also load da and db by about 20 fF each, which keeps the step
+* nearly even over the code range. trim0..trim3 load da (the inp side), so a
+* larger code slows da and makes out = 1 more likely.
+
+* trim0, 1 unit
+xct0      da     c0     sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcs0      c0     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xst0      c0     t0     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trim1, 2 units
+xct1      da     c1     sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
+xcs1      c1     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
+xst1      c1     t1     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trim2, 4 units
+xct2      da     c2     sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
+xcs2      c2     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
+xst2      c2     t2     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* trim3, 8 units
+xct3      da     c3     sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+xcs3      c3     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+xst3      c3     t3     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; wider with its larger capacitor
+* trim4, 16 units on db
+xct4      db     c4     sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
+xcs4      c4     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
+xst4      c4     t4     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* Trial capacitor, half a unit on db while cal is high: one MIM to ground
+* against one MIM in series with three.
+xctrial   db     ch     sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcstrial  ch     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=3
+xstrial   ch     calx   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Dummies on da match the off trial capacitor and the extra off unit of db.
+xcdum2    da     dg     sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcsdum2   dg     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xsdum2    dg     vssa   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcdum     da     dh     sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcsdum    dh     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=3
+xsdum     dh     vssa   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends comparator
