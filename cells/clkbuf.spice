@@ -1,19 +1,19 @@
 * ----------------------------------------------------------------------------
-* clkbuf.spice  comparator clocks, skewed to match the signal paths
+* clkbuf.spice  comparator clock drivers
 * ----------------------------------------------------------------------------
-* clkc leads. clks lags it by about one fold amp delay and clkf by the fine
-* path's extra delay (fold amp, TDP, second amp), so that every comparator
-* samples the same instant of the input. The delay stages are long-L
-* inverters, so their delay tracks process and supply the way the analog
-* paths do.
+* All three comparator clocks leave the input stage through one inverter
+* each, so every comparator samples within about 0.1 ns of the others. A fine
+* clock delayed by 2.2 ns (to follow the fine path) moved the fine
+* comparators' conversion offset 35 mV away from their calibrated offset, so
+* skew compensation waits for better kickback isolation.
 
-.subckt clkbuf clkin clkc clks clkf vdda vssa ld_sync=0.5 ld_fine=1.0
+.subckt clkbuf clkin clkc clks clkf vdda vssa
 
 * ============================================================================
 * Input stage
 * ============================================================================
-xi1p  early  clkin  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xi1n  early  clkin  vssa  vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1p  early  clkin  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi1n  early  clkin  vssa  vssa  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ============================================================================
 * Coarse and range clock, five comparators
@@ -24,30 +24,18 @@ xc1n  clkc   early  vssa  vssa  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 cwc   clkc   vssa   60f
 
 * ============================================================================
-* Sync delay and driver
+* Sync clock, one comparator
 * ============================================================================
-xs1p  sd1    early  vdda  vdda  sky130_fd_pr__pfet_01v8 w=1 l={ld_sync} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1n  sd1    early  vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.5 l={ld_sync} ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs2p  sd2    sd1    vdda  vdda  sky130_fd_pr__pfet_01v8 w=1 l={ld_sync} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2n  sd2    sd1    vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.5 l={ld_sync} ad=0.15 as=0.15 pd=1.58 ps=1.58
-xs3p  clks   sd2    vdda  vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3n  clks   sd2    vssa  vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1p  clks   early  vdda  vdda  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1n  clks   early  vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * est. wire: clks to the sync comparator
 cws   clks   vssa   20f
 
 * ============================================================================
-* Fine delay and driver
+* Fine clock, eight comparators
 * ============================================================================
-xf1p  fd1    sd2    vdda  vdda  sky130_fd_pr__pfet_01v8 w=1 l={ld_fine} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xf1n  fd1    sd2    vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.5 l={ld_fine} ad=0.15 as=0.15 pd=1.58 ps=1.58
-xf2p  fd2    fd1    vdda  vdda  sky130_fd_pr__pfet_01v8 w=1 l={ld_fine} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xf2n  fd2    fd1    vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.5 l={ld_fine} ad=0.15 as=0.15 pd=1.58 ps=1.58
-xf3p  fd3    fd2    vdda  vdda  sky130_fd_pr__pfet_01v8 w=1 l={ld_fine} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xf3n  fd3    fd2    vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.5 l={ld_fine} ad=0.15 as=0.15 pd=1.58 ps=1.58
-xf4p  fd4    fd3    vdda  vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xf4n  fd4    fd3    vssa  vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xf5p  clkf   fd4    vdda  vdda  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf5n  clkf   fd4    vssa  vssa  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xf1p  clkf   early  vdda  vdda  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xf1n  clkf   early  vssa  vssa  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * est. wire: clkf to eight comparators
 cwf   clkf   vssa   100f
 

@@ -15,7 +15,7 @@ COMMON_MODE_V = 1.10
 
 # x = 8 puts fine comparator 4 at its largest swing during the search
 CAL_HOLD_X = 8.0
-STAIRCASE_START_NS = 607.5
+STAIRCASE_START_NS = 497.5
 EDGE_NS = 0.2
 
 # code centres spread over the range, so every comparator changes state,

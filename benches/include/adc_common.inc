@@ -4,6 +4,7 @@
 * The deck that includes this file supplies vsup (the supply source before
 * 0.5 Ohm and 1 nH).
 
+.include $ROOT/cells/core.spice
 .include $ROOT/cells/lizfa.spice
 .include $ROOT/benches/include/logic.inc
 .include $ROOT/benches/include/adc_stimulus.inc

@@ -1,0 +1,36 @@
+* ----------------------------------------------------------------------------
+* core.spice  second-stage folder, amplifiers, followers and ring
+* ----------------------------------------------------------------------------
+
+.subckt core fb0p fb0n fb1p fb1n fb2p fb2n fb3p fb3n
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ cm nbias vdda vssa
+
+* ============================================================================
+* Folders
+* ============================================================================
+* TDP A takes FB0 and FB2 and crosses at x = 4 + 8m, TDP B takes FB1 and FB3
+* and crosses at x = 8m.
+xtdpa    fb0p fb0n fb2p fb2n dap dan vdda vssa tdp
+xtdpb    fb1p fb1n fb3p fb3n dbp dbn vdda vssa tdp
+
+* ============================================================================
+* Amplifiers and followers
+* ============================================================================
+* Gain about 2. The 50 um loads put the outputs at the fold amplifiers' 1.25 V,
+* so all fourteen comparators sit at one input common mode.
+xampa    dap dan oap oan nbias vdda vssa amp lload=50 wpair=4 lpair=2
+xampb    dbp dbn obp obn nbias vdda vssa amp lload=50 wpair=4 lpair=2
+
+* 250 uA each, to drive the ring
+xfap     oap ap nbias vdda vssa follower units=25
+xfan     oan an nbias vdda vssa follower units=25
+xfbp     obp bp nbias vdda vssa follower units=25
+xfbn     obn bn nbias vdda vssa follower units=25
+
+* ============================================================================
+* Interpolation ring
+* ============================================================================
+xring    ap bp an bn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 cm interp
+
+.ends core

@@ -1,0 +1,169 @@
+# ----------------------------------------------------------------------------
+# test_crossings.py  tests of the crossing and spacing script
+# ----------------------------------------------------------------------------
+
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "crossings"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import crossings  # noqa: E402
+
+
+def run(kind, case):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "crossings.py"), kind, str(CASES / case)],
+                          capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return done.returncode, figures
+
+
+# ============================================================================
+# Crossing search
+# ============================================================================
+
+def test_ramp_crossing_position_and_slope():
+    x = np.arange(0.0, 10.0, 1.0)
+    found = crossings.crossings(x, 0.02 * (x - 2.5))
+    assert len(found) == 1
+    assert found[0][0] == pytest.approx(2.5)
+    assert found[0][1] == pytest.approx(0.02)
+
+
+def test_falling_edge_keeps_its_sign():
+    x = np.arange(0.0, 10.0, 1.0)
+    found = crossings.crossings(x, -0.02 * (x - 6.25))
+    assert found[0][0] == pytest.approx(6.25)
+    assert found[0][1] == pytest.approx(-0.02)
+
+
+def test_zero_sample_counts_once_and_only_through():
+    x = np.arange(5.0)
+    assert crossings.crossings(x, [-1.0, 0.0, 1.0, 2.0, 3.0]) == [(1.0, 1.0)]
+    assert crossings.crossings(x, [1.0, 0.0, 1.0, 2.0, 3.0]) == []
+
+
+def test_unequal_sweeps_fail():
+    with pytest.raises(crossings.InputError):
+        crossings.crossings([0.0, 1.0, 2.0], [1.0, -1.0])
+
+
+# ============================================================================
+# Worst cases, in both orders
+# ============================================================================
+
+def test_worst_keeps_sign_in_both_orders():
+    assert crossings.worst([0.2, -0.7, 0.5]) == -0.7
+    assert crossings.worst([-0.7, 0.5, 0.2]) == -0.7
+    assert crossings.worst([0.7, -0.5]) == 0.7
+    assert crossings.worst([-0.5, 0.7]) == 0.7
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(crossings.InputError):
+        crossings.worst([])
+
+
+def test_spacing_in_both_orders():
+    assert crossings.spacing([0.0, 1.0, 2.6, 3.0]) == pytest.approx((0.4, 1.6))
+    assert crossings.spacing([3.0, 2.6, 1.0, 0.0]) == pytest.approx((0.4, 1.6))
+
+
+# ============================================================================
+# DC tables
+# ============================================================================
+
+def test_ideal_folds():
+    code, figures = run("dc", "ideal_dc.txt")
+    assert code == 0
+    assert figures["spacing_min_lsb"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["spacing_max_lsb"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["fine_crossings"] == 64
+    assert figures["fine_missing"] == 0
+    # 100 mV sine of 16 LSB period, chord over 0.5 LSB steps
+    slope = 1e3 * 0.1 * math.sin(math.pi / 16) / 0.5
+    assert figures["tdpa_slope_mv"] == pytest.approx(slope, rel=1e-3)
+    assert figures["tdpb_swing_mv"] == pytest.approx(100.0, rel=1e-3)
+    for k in range(4):
+        assert figures[f"fb{k}_error_lsb"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_late_fine_crossing_and_early_fold():
+    code, figures = run("dc", "wide_late_dc.txt")
+    assert code == 0
+    assert figures["spacing_min_lsb"] == pytest.approx(0.7, abs=2e-3)
+    assert figures["spacing_max_lsb"] == pytest.approx(1.3, abs=2e-3)
+    assert figures["fb2_error_lsb"] == pytest.approx(-0.6, abs=2e-3)
+    assert figures["fb0_error_lsb"] == pytest.approx(0.2, abs=2e-3)
+
+
+def test_early_fine_crossing_and_swapped_folds():
+    code, figures = run("dc", "wide_early_dc.txt")
+    assert code == 0
+    assert figures["spacing_min_lsb"] == pytest.approx(0.6, abs=2e-3)
+    assert figures["spacing_max_lsb"] == pytest.approx(1.4, abs=2e-3)
+    assert figures["fb0_error_lsb"] == pytest.approx(-0.6, abs=2e-3)
+    assert figures["fb2_error_lsb"] == pytest.approx(0.2, abs=2e-3)
+
+
+def test_missing_fold_crossing_is_reported():
+    code, figures = run("dc", "missing_fold_dc.txt")
+    assert code == 0
+    assert figures["fb1_missing"] == 1
+    assert figures["fb1_error_lsb"] > 50
+
+
+@pytest.mark.parametrize("case", ["garbled_dc.txt", "short_dc.txt", "absent_dc.txt"])
+def test_bad_dc_table_fails(case):
+    code, figures = run("dc", case)
+    assert code != 0
+    assert figures == {}
+
+
+# ============================================================================
+# Rejection tables
+# ============================================================================
+
+@pytest.mark.parametrize("case", ["psrr_worst_low.txt", "psrr_worst_high.txt"])
+def test_rejection_takes_the_lowest(case):
+    code, figures = run("psrr", case)
+    assert code == 0
+    assert figures["psrr_db"] == pytest.approx(25.0, abs=1e-3)
+    assert figures["psrr_worst_x_lsb"] == pytest.approx(17.05)
+    assert figures["psrr_points"] == 64
+
+
+@pytest.mark.parametrize("case", ["psrr_missing.txt", "psrr_garbled.txt", "absent_psrr.txt"])
+def test_bad_rejection_table_fails(case):
+    code, figures = run("psrr", case)
+    assert code != 0
+    assert figures == {}
+
+
+def run_span(case, lo, hi):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "crossings.py"), "psrr", str(CASES / case),
+                           "--span", str(lo), str(hi)], capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    return done.returncode, {name: float(value) for name, value in figures.items()}
+
+
+def test_rejection_over_a_span():
+    code, figures = run_span("psrr_middle.txt", 24, 39)
+    assert code == 0
+    assert figures["psrr_db"] == pytest.approx(33.0, abs=1e-3)
+    assert figures["psrr_worst_x_lsb"] == pytest.approx(28.93)
+    assert figures["psrr_points"] == 16
+
+
+def test_span_needs_every_crossing_in_it():
+    assert run_span("psrr_middle_gap.txt", 24, 39)[0] != 0
+    assert run("psrr", "psrr_middle.txt")[0] != 0
