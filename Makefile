@@ -8,7 +8,7 @@ PYTHON   ?= python3
 LOGIC_SOURCES = rtl/lizfa_logic.sv rtl/lizfa_cosim.sv
 LOGIC_IMAGE   = build/logic/lizfa_cosim.vvp
 
-.PHONY: all logic test clean
+.PHONY: all logic stimulus adc test clean
 
 all: logic
 
@@ -26,8 +26,18 @@ $(LOGIC_IMAGE): $(LOGIC_SOURCES)
 # Tests
 # ============================================================================
 
-test:
+test: logic
 	$(PYTHON) -m pytest -q tests
+
+# ============================================================================
+# Converter at typical
+# ============================================================================
+
+stimulus:
+	$(PYTHON) scripts/make_adc_stimulus.py benches/include/adc_stimulus.inc
+
+adc: logic
+	signoff sim signoff/lizfa.toml adc --corner tt
 
 clean:
 	rm -rf build/logic

@@ -94,7 +94,7 @@ echo "cm_spread_mv = $&cm_spread_mv"
 
 * supply and reference power while converting
 let pdelivered = -(v(vsup) * i(vsupply) + v(refhs) * i(vrefhs) + v(refls) * i(vrefls))
-meas tran pavg avg pdelivered from=497.5n to=957.5n
+meas tran pavg avg pdelivered from=494n to=954n
 let power_mw = pavg * 1000
 echo "power_mw = $&power_mw"
 

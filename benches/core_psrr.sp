@@ -46,16 +46,16 @@ xdut     vinp vinn vrefh vrefl clk 0
 * ============================================================================
 * Rejection at every crossing
 * ============================================================================
-* A DC sweep finds the crossings of the fine comparator inputs from x = 24 to
-* 39, two for each comparator, one rising and one falling. Every AC run redoes
-* the operating point of the whole converter, some 30 s, so the other 48
-* crossings are left out to hold the run near the CPU budget. The sweep starts
-* at x = -20 like core_dc, whose start point converges cleanly. At each crossing
-* the input is held there, and two AC runs at 33 MHz give the gain from the
-* supply (1 V at the source, before 0.5 ohm and 1 nH) and from the input
-* (80 on vx is 1 V differential) to that comparator's input pair. A shunt of
-* 100 Mohm on every node settles the comparators' floating nodes, whose trim
-* switches and tail switch are off with the clock low.
+* A DC sweep finds the crossings of the fine comparator inputs from x = 28 to
+* 31, one for each of comparators 4 to 7. Every AC run redoes the operating
+* point of the whole converter, some 30 s, so the other 60 crossings are left
+* out to hold a run near four CPU minutes. The sweep starts at x = -20 like
+* core_dc, whose start point converges cleanly. At each crossing the input is
+* held there, and two AC runs at 33 MHz give the gain from the supply (1 V at
+* the source, before 0.5 ohm and 1 nH) and from the input (80 on vx is 1 V
+* differential) to that comparator's input pair. A shunt of 100 Mohm on every
+* node settles the comparators' floating nodes, whose trim switches and tail
+* switch are off with the clock low.
 .options rshunt=1e8
 
 * With the clock low every comparator output latch holds its state. These
@@ -77,7 +77,7 @@ xdut     vinp vinn vrefh vrefl clk 0
 + v(xdut.xcomp13.q)=0 v(xdut.xcomp13.qn)={vdd}
 
 .control
-dc vx -20 40 0.5
+dc vx -20 32 0.5
 let position = v(xpos)
 let last = length(position) - 1
 
@@ -88,7 +88,7 @@ let i = 0
 while i < last
   if diff[i] * diff[i + 1] < 0
     let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 23.5 & cross < 39.5
+    if cross > 27.5 & cross < 31.5
       set found0 = ( $found0 $&cross )
     end
   end
@@ -102,7 +102,7 @@ let i = 0
 while i < last
   if diff[i] * diff[i + 1] < 0
     let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 23.5 & cross < 39.5
+    if cross > 27.5 & cross < 31.5
       set found1 = ( $found1 $&cross )
     end
   end
@@ -116,7 +116,7 @@ let i = 0
 while i < last
   if diff[i] * diff[i + 1] < 0
     let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 23.5 & cross < 39.5
+    if cross > 27.5 & cross < 31.5
       set found2 = ( $found2 $&cross )
     end
   end
@@ -130,7 +130,7 @@ let i = 0
 while i < last
   if diff[i] * diff[i + 1] < 0
     let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 23.5 & cross < 39.5
+    if cross > 27.5 & cross < 31.5
       set found3 = ( $found3 $&cross )
     end
   end
@@ -144,7 +144,7 @@ let i = 0
 while i < last
   if diff[i] * diff[i + 1] < 0
     let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 23.5 & cross < 39.5
+    if cross > 27.5 & cross < 31.5
       set found4 = ( $found4 $&cross )
     end
   end
@@ -158,7 +158,7 @@ let i = 0
 while i < last
   if diff[i] * diff[i + 1] < 0
     let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 23.5 & cross < 39.5
+    if cross > 27.5 & cross < 31.5
       set found5 = ( $found5 $&cross )
     end
   end
@@ -172,7 +172,7 @@ let i = 0
 while i < last
   if diff[i] * diff[i + 1] < 0
     let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 23.5 & cross < 39.5
+    if cross > 27.5 & cross < 31.5
       set found6 = ( $found6 $&cross )
     end
   end
@@ -186,7 +186,7 @@ let i = 0
 while i < last
   if diff[i] * diff[i + 1] < 0
     let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 23.5 & cross < 39.5
+    if cross > 27.5 & cross < 31.5
       set found7 = ( $found7 $&cross )
     end
   end

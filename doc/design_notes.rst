@@ -51,7 +51,66 @@ Mismatch draws follow instance order
    A deck with a different instance list is a different mismatch sample, so
    variants are compared only with identical instance lists.
 
-2. Logic and co-simulation
+2. Folder and signal chain
+==========================
+
+Fold only 6 mV, end crossings 4 LSB inward
+   Each fold1 pair sees half of (vd - vr), so a cell's transition is as wide
+   as the 100 mV between cells. The pairs now run in weak inversion
+   (W/L = 52), the end cells are lighter with their refp tap one step
+   inwards, and each centring pair carries one unit.
+
+Interior crossings off by 0.6 LSB
+   Channel-length modulation of the tails moved the small fold with the
+   input. The tails sit under lvt cascodes whose gates are on nbias.
+
+Followers at 10 uA instead of 250 uA
+   A subcircuit parameter named mult clashed with the kit model's own mult,
+   so the multiplier was ignored. It is named units.
+
+Coarse follower outputs at 0.12 V
+   A fully steered preamp dropped one output by 1.1 V. A 15 kOhm resistor
+   across the preamp outputs limits the swing.
+
+Fine comparators crossing at -n + 8m
+   The ring ran in the wrong direction. bp and bn were swapped on the ring.
+
+Gaps alternating 0.8 and 1.13 LSB
+   Equal ring segments interpolate sine-shaped folds unevenly. The segments
+   of each quarter are split 0.293, 0.207, 0.207, 0.293.
+
+TDP slope too small
+   Folds of 180 mV kept the TDP in its square-law region. The fold1 output
+   common mode was lowered to 1.15 V, the TDP pairs enlarged and RD/RT set
+   near 1.
+
+DC sweeps of the top level step gmin at many points
+   With the clock low the comparators' tail and trim-capacitor nodes float
+   and their output latches hold a state. The core decks add a 100 MOhm
+   shunt on every node and nodesets on the latches. Some mismatch samples
+   still converge slowly, so a run is bounded in minutes.
+
+3. Converter
+============
+
+Fine comparators calibrated 20 mV off their conversion offset
+   With the fine comparators clocked 2.2 ns after the coarse ones, every
+   fine comparator ended calibration at trim +6 and then read 1 at -35 mV
+   during conversion, so eight of twenty levels were one code high or low.
+   An ideal supply did not change this, while clocking the fine comparators
+   together with the coarse ones did (trims of +4 that held in conversion).
+   The coarse comparators' kickback reaches the fine path through the
+   followers, preamps and ladder while the fine comparators sample, which
+   does not happen while their inputs sit on cm. All comparators now sample
+   on one edge, and skew compensation stays open until the coarse kickback
+   is isolated.
+
+Levels sampled before the fine path settled
+   The fine path has about 5.3 ns of group delay at tt, so a level that
+   changed at the falling edge left 0.2 LSB of the step at its second
+   sample. Levels now change 1.5 ns after a rising edge.
+
+4. Logic and co-simulation
 ==========================
 
 Wide co-simulation port
@@ -67,7 +126,7 @@ Garbled test vectors accepted
    Icarus reads x and z digits with %h. The testbench checks every vector
    with $isunknown and stops.
 
-3. Simulation time
+5. Simulation time
 ==================
 
 XSPICE time step
@@ -80,3 +139,14 @@ Converter run too long
    which 1,040 are in the comparators) had not finished after 60 CPU
    minutes. The staircase now starts right after calibration (1.0 us in
    all) and the step limit was lifted to 0.1 ns.
+
+Measured CPU time
+   One comparator_trim sample at slow (three common modes, search and
+   bisections) took 66 s, and one adc_ripple run at slow took 11.5 minutes
+   (1.0 us of 1,400 MOSFETs with the logic in d_cosim). At tt under load a
+   trim sample took 59 to 112 s.
+
+Supply rejection run cut
+   Every AC run redoes the operating point of the whole top level (about
+   30 s), so core_psrr evaluates the four crossings from x = 28 to 31 (one
+   for each of fine comparators 4 to 7), not all 64.

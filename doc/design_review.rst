@@ -70,9 +70,10 @@ its severity, the fix and the run or test that covers it.
    * - R7
      - The fine path lags the coarse path by 1.5 to 2.3 ns at slow.
      - major
-     - Comparator clocks skewed to match the paths (see S1 for the order).
-     - Group delays measured at tt and used for the clock skew. The slow
-       corner ramp run and the model's use of the delays are open (pending).
+     - Comparator clocks skewed to match the paths (see S1).
+     - Group delays measured at tt (ring taps 5.27 ns, coarse followers
+       0.34 ns, sync followers 5.30 ns). The skew, the slow corner ramp run
+       and the model's use of the delays are open (signoff/pending).
    * - R8
      - FB2 alone carries the sync followers, so supply ripple reaches FB0 and
        FB2 differently and the TDP passes the difference.
@@ -113,11 +114,12 @@ A second reading of the plan and the specification gave four more cases.
        which sample earlier in the signal's history already, so the skew
        doubled instead of cancelling.
      - major
-     - clkbuf clocks the coarse and range comparators first (clkc), sync one
-       fold amplifier delay later (clks) and the fine comparators last (clkf).
-     - Clock delays against the measured group delays in doc/design_notes.rst.
-       A ramp run at 2 LSB/ns through the coarse thresholds is open
-       (pending).
+     - The order is coarse and range first, then sync and fine. The
+       measured lags are 4.9 ns for both sync and fine. A fine clock delayed
+       by 2.2 ns broke the calibration (doc/design_notes.rst), so all
+       comparators sample together until the coarse kickback is isolated.
+     - Open (clock_skew in signoff/pending), with the ramp run at
+       2 LSB/ns through the coarse thresholds.
    * - S2
      - At 100 C neighbouring fold1 cells overlap, which raises the effective
        cell mismatch and can push crossing gaps outside 0.5 to 1.5 LSB.

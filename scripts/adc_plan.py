@@ -15,7 +15,9 @@ COMMON_MODE_V = 1.10
 
 # x = 8 puts fine comparator 4 at its largest swing during the search
 CAL_HOLD_X = 8.0
-STAIRCASE_START_NS = 497.5
+# levels change 1.5 ns after a rising edge, after every comparator has
+# sampled, so a level settles for almost two periods before its checked sample
+STAIRCASE_START_NS = 494.0
 EDGE_NS = 0.2
 
 # code centres spread over the range, so every comparator changes state,

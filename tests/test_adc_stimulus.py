@@ -1,0 +1,27 @@
+# ----------------------------------------------------------------------------
+# test_adc_stimulus.py  committed converter stimulus matches its generator
+# ----------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_committed_stimulus_is_current(tmp_path):
+    fresh = tmp_path / "adc_stimulus.inc"
+    subprocess.run([sys.executable, str(ROOT / "scripts/make_adc_stimulus.py"), str(fresh)],
+                   check=True)
+    committed = ROOT / "benches/include/adc_stimulus.inc"
+    assert fresh.read_text() == committed.read_text()
+
+
+def test_stimulus_levels_at_code_centres():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import adc_plan as plan
+    for x, code, in_range in plan.levels():
+        if in_range:
+            assert x == code + 0.5
+            assert abs(plan.differential_v(x) - (-0.4 + (code + 0.5) * 0.0125)) < 1e-12
+    # the calibration hold puts fine comparator 4 between its crossings at 4 and 12
+    assert plan.CAL_HOLD_X == 8.0
