@@ -105,10 +105,30 @@ Fine comparators calibrated 20 mV off their conversion offset
    on one edge, and skew compensation stays open until the coarse kickback
    is isolated.
 
-Levels sampled before the fine path settled
-   The fine path has about 5.3 ns of group delay at tt, so a level that
-   changed at the falling edge left 0.2 LSB of the step at its second
-   sample. Levels now change 1.5 ns after a rising edge.
+Codes one off at tt after calibration (tt_code_errors, unmet)
+   Fine comparators read 1 with -22 to -33 mV at their inputs after
+   calibration, while the DC crossings of the folder lie within 0.25 LSB
+   (about 12 mV) of ideal. The attempts, each a whole adc run at tt:
+
+   1. Fine comparators clocked 2.2 ns after the coarse ones: 8 of 23
+      levels wrong, every fine trim at +6.
+   2. Every comparator on one clock edge: 2 of 23 levels wrong (comparators
+      5 and 6).
+   3. Levels changed 1.5 ns after a rising edge instead of at the falling
+      edge, so each level settles 4.5 ns longer: 4 of 23 wrong (comparators
+      2, 3, 5 and 6). Settling of the fine path is therefore not the cause.
+   4. Interpolation ring at half its resistance, to halve the kickback that
+      the ring passes between neighbouring comparators: 3 of 23 wrong. The
+      ring was put back.
+
+   The same comparator and search leave under 3 mV of residual offset in
+   the comparator_trim bench, whose inputs come from 1.1 kOhm taps with one
+   comparator. In the converter eight comparators share the ring and the cm
+   node, so their kickback at the sampling edge differs between calibration
+   (inputs on cm) and conversion (inputs on the ring). Reducing the kickback
+   in the comparator (an input preamplifier or isolation between the pair
+   and the ring) is the next step. adc_ripple at slow, with the staircase of
+   attempt 2, gave every code right.
 
 4. Logic and co-simulation
 ==========================
