@@ -4,6 +4,7 @@
 
 import math
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -262,8 +263,13 @@ FIGURES = ("cal_clocks", "trim_errors", "code_errors", "levels")
 
 def run_cosim(folder, image):
     """Run the co-simulation deck as plain ngspice with $ROOT resolved."""
+    # ngspice lowercases sim_args, so the image goes into the run folder
+    # under a lowercase name, as signoff does with its own copy.
+    local = "./logic_image.vvp"
+    if image.exists():
+        shutil.copyfile(image, folder / "logic_image.vvp")
     include = (ROOT / "benches" / "include" / "logic.inc").read_text()
-    include = include.replace("$ROOT/build/logic/lizfa_cosim.vvp", str(image)).replace("$ROOT", str(ROOT))
+    include = include.replace("$ROOT/build/logic/lizfa_cosim.vvp", local).replace("$ROOT", str(ROOT))
     (folder / "logic.inc").write_text(include)
     deck = (CASES / "cosim.sp").read_text().splitlines()
     body = [line.replace("$ROOT/benches/include/logic.inc", str(folder / "logic.inc")) for line in deck[1:]]
