@@ -265,9 +265,10 @@ def run_cosim(folder, image):
     """Run the co-simulation deck as plain ngspice with $ROOT resolved."""
     # ngspice lowercases sim_args, so the image goes into the run folder
     # under a lowercase name, as signoff does with its own copy.
-    local = "./logic_image.vvp"
+    local = str(image)
     if image.exists():
         shutil.copyfile(image, folder / "logic_image.vvp")
+        local = "./logic_image.vvp"
     include = (ROOT / "benches" / "include" / "logic.inc").read_text()
     include = include.replace("$ROOT/build/logic/lizfa_cosim.vvp", local).replace("$ROOT", str(ROOT))
     (folder / "logic.inc").write_text(include)
