@@ -277,7 +277,8 @@ def run_cosim(folder, image):
     top = [deck[0], ".param vdd=1.80 vddd=1.80", *body]
     (folder / "cosim.sp").write_text("\n".join(top) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=folder,
+    # vvp reads standard input when its image is missing
+    result = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=folder, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"(?im)^\s*error|unable to open", log):
