@@ -70,7 +70,9 @@ xdut     vinp vinn vrefh vrefl clk 0
 + v(xdut.xcomp13.q)=0 v(xdut.xcomp13.qn)={vdd}
 
 .control
-dc vx -20 84 0.5
+* KLU and more Newton iterations cut the gmin stepping at each sweep point
+option klu itl1=500 itl2=500
+dc vx -20 84 1
 
 let fb0  = v(xdut.fb0p) - v(xdut.fb0n)
 let fb1  = v(xdut.fb1p) - v(xdut.fb1n)

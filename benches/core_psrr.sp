@@ -77,7 +77,9 @@ xdut     vinp vinn vrefh vrefl clk 0
 + v(xdut.xcomp13.q)=0 v(xdut.xcomp13.qn)={vdd}
 
 .control
-dc vx -20 32 0.5
+* KLU and more Newton iterations cut the gmin stepping at each sweep point
+option klu itl1=500 itl2=500
+dc vx -20 32 1
 let position = v(xpos)
 let last = length(position) - 1
 

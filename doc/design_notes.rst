@@ -155,18 +155,25 @@ XSPICE time step
    use KLU.
 
 Converter run too long
-   The first converter run (1.1 us, 20 ps maximum step, 1,400 MOSFETs of
-   which 1,040 are in the comparators) had not finished after 60 CPU
+   The first converter run (1.1 us, 20 ps maximum step, 1,492 MOSFETs of
+   which 1,036 are in the comparators) had not finished after 60 CPU
    minutes. The staircase now starts right after calibration (1.0 us in
    all) and the step limit was lifted to 0.1 ns.
 
 Measured CPU time
    One comparator_trim sample at slow (three common modes, search and
    bisections) took 66 s, and one adc_ripple run at slow took 11.5 minutes
-   (1.0 us of 1,400 MOSFETs with the logic in d_cosim). At tt under load a
+   (1.0 us of 1,492 MOSFETs, 133 res_high_po and 240 MIM capacitors, with
+   the logic in d_cosim). At tt under load a
    trim sample took 59 to 112 s.
 
 Supply rejection run cut
    Every AC run redoes the operating point of the whole top level (about
    30 s), so core_psrr evaluates the four crossings from x = 28 to 31 (one
    for each of fine comparators 4 to 7), not all 64.
+
+Core sweeps cut for CI time
+   Under mismatch a core_dc sample still ran after 5 minutes in CI, where
+   30 samples of each core bench would not fit the 120 minutes. Both core
+   benches sweep x in 1 LSB steps instead of 0.5 LSB, and signoff stops a
+   run after 6 minutes, so a slower sample fails its row.

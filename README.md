@@ -26,20 +26,21 @@ The following table gives the figures of the current design. Every figure is fro
 |---|---|---|---|---|
 | Calibration, clocks from reset release | 44 | at most 48 | adc, tt | schematic |
 | Staircase levels checked | 20 | at least 20 | adc, tt | schematic |
-| Levels with a wrong code (23 levels) | RESULT_CODE_ERRORS | 0 | adc, tt | schematic |
+| Levels with a wrong code (23 levels) | 4, unmet | 0 | adc, tt | schematic |
 | Comparators that never change state | 0 | 0 | adc, tt | schematic |
-| Supply and reference power, converting | RESULT_POWER mW | at most 12 mW | adc, tt | schematic |
-| Comparator input common modes | RESULT_CM | within 50 mV | adc, tt | schematic |
-| Calibration clocks, 40 mVpp 33 MHz ripple | 44 | at most 48 | adc_ripple, slow | schematic |
-| Wrong codes with ripple | 0 | 0 | adc_ripple, slow | schematic |
-| Residual comparator offset, 30 samples | 2.77 mV worst | at most 3 mV | comparator_trim, tt | schematic |
-| Trim range, 30 samples | 49.9 mV smallest | at least 36 mV | comparator_trim, tt | schematic |
+| Supply and reference power, converting | 7.56 mW | at most 12 mW | adc, tt | schematic |
+| Comparator input common modes | 582 to 595 mV (12.9 mV spread) | within 50 mV of each other | adc, tt | schematic |
+| Calibration clocks, 40 mVpp 33 MHz ripple | 44 | at most 48 | adc_ripple, tt, slow and fast | schematic |
+| Wrong codes with ripple | 4 at tt, 0 at slow, 19 at fast, unmet | 0 | adc_ripple, tt, slow and fast | schematic |
+| Residual comparator offset, 30 samples | 2.77 mV worst at tt, 4.17 mV at slow, unmet | at most 3 mV | comparator_trim, tt and slow | schematic |
+| Trim range, 30 samples | 45.1 mV smallest (slow) | at least 36 mV | comparator_trim, tt and slow | schematic |
 | Trim step | 3.4 to 3.5 mV | 2.4 to 5 mV | comparator_trim, tt | schematic |
 | Raw comparator offset, 30 samples | 15.8 mV worst, 6.0 mV sigma | reported | comparator_trim, tt | schematic |
-| Interpolated crossing gaps, no mismatch | 0.90 to 1.11 LSB | 0.5 to 1.5 LSB | core_dc, tt | schematic |
+| Interpolated crossing gaps, no mismatch | 0.90 to 1.11 LSB | 0.5 to 1.5 LSB | core_dc deck in plain ngspice, tt | schematic |
+| Supply rejection at 33 MHz, first two crossings, no mismatch | 40.3 and 44.4 dB | at least 30 dB | core_psrr deck in plain ngspice, tt | schematic |
 | Bias start-up, worst of 10 ns and 100 us ramps | 152 ns | at most 1000 ns | bias_startup, slow | schematic |
 
-The figures at every corner and under mismatch are those of the last `signoff run`, whose table lands in build/signoff/lizfa/. The rows still open are listed in signoff/pending with their reasons.
+The converter, ripple and trim figures are from one `signoff run signoff/lizfa.toml` in CI, and the crossing gaps and rejection from plain ngspice runs of the core decks at tt without mismatch, because under signoff those runs step gmin at every sweep point and do not finish within their limit. Rows still open stand in signoff/pending with their reasons, and doc/design_notes.rst records the failures met and the attempts on the code errors.
 
 ## 3. Use
 
