@@ -99,9 +99,10 @@ Fine comparators calibrated 20 mV off their conversion offset
    during conversion, so eight of twenty levels were one code high or low.
    An ideal supply did not change this, while clocking the fine comparators
    together with the coarse ones did (trims of +4 that held in conversion).
-   The coarse comparators' kickback reaches the fine path through the
-   followers, preamps and ladder while the fine comparators sample, which
-   does not happen while their inputs sit on cm. All comparators now sample
+   The likely path, not yet proven, is the coarse comparators' kickback
+   reaching the fine path through the followers, preamps and ladder while
+   the fine comparators sample, which cannot happen while their inputs sit
+   on cm. All comparators now sample
    on one edge, and skew compensation stays open until the coarse kickback
    is isolated.
 
@@ -124,8 +125,9 @@ Codes one off at tt after calibration (tt_code_errors, unmet)
    The same comparator and search leave under 3 mV of residual offset in
    the comparator_trim bench, whose inputs come from 1.1 kOhm taps with one
    comparator. In the converter eight comparators share the ring and the cm
-   node, so their kickback at the sampling edge differs between calibration
-   (inputs on cm) and conversion (inputs on the ring). Reducing the kickback
+   node, and the likely cause, not yet proven, is that their kickback at the
+   sampling edge differs between calibration (inputs on cm) and conversion
+   (inputs on the ring). Reducing the kickback
    in the comparator (an input preamplifier or isolation between the pair
    and the ring) is the next step. adc_ripple at slow, with the staircase of
    attempt 2, gave every code right.
