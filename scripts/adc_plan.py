@@ -20,6 +20,9 @@ CAL_HOLD_X = 8.0
 STAIRCASE_START_NS = 494.0
 EDGE_NS = 0.2
 
+# comparator input common modes are averaged before reset release
+COMMON_MODE_WINDOW_NS = (20.0, 45.0)
+
 # code centres spread over the range, so every comparator changes state,
 # then two levels above and one below the range
 STAIRCASE_CODES = [0, 3, 7, 10, 13, 17, 20, 23, 27, 30,
@@ -52,6 +55,11 @@ def code_read_ns(index):
 
 def stop_ns():
     return code_read_ns(len(levels()) - 1) + PERIOD_NS
+
+
+def power_window_ns():
+    """From the first level to the end of the last, converting throughout."""
+    return STAIRCASE_START_NS, level_start_ns(len(levels()))
 
 
 def differential_v(x):

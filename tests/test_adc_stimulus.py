@@ -25,3 +25,18 @@ def test_stimulus_levels_at_code_centres():
             assert abs(plan.differential_v(x) - (-0.4 + (code + 0.5) * 0.0125)) < 1e-12
     # the calibration hold puts fine comparator 4 between its crossings at 4 and 12
     assert plan.CAL_HOLD_X == 8.0
+
+
+def test_analysis_times():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import adc_plan as plan
+    import make_adc_stimulus as stimulus
+    # power from the first level to the end of the last of 23 levels of 20 ns
+    assert plan.power_window_ns() == (494.0, 954.0)
+    # the last level is sampled at 952.5 ns, its code read 3.5 clocks later
+    assert plan.stop_ns() == 997.5
+    lines = stimulus.timing().splitlines()
+    assert lines[0] == ".csparam tstop = 997.5000e-9"
+    assert ".csparam powerfrom = 494.0000e-9" in lines
+    assert ".csparam powerto = 954.0000e-9" in lines
+    assert ".csparam cmto = 45.0000e-9" in lines
