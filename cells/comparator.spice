@@ -73,7 +73,7 @@ xccm      cm     vssa   sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; about 1 pF holds
 
 xsink     pbias  nbias  vssa   vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; unit sink, 10 uA
 xdio      pbias  pbias  vdda   vdda  sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; vsg about 1 V at 10 uA
-xtail     tsw    pbias  vdda   vdda  sky130_fd_pr__pfet_01v8 w=4 l=0.3 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 32 units, about 0.3 mA while clk is high
+xtail     tsw    pbias  vdda   vdda  sky130_fd_pr__pfet_01v8 w=128 l=0.3 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56  ; 32 unit fingers, about 0.3 mA while clk is high
 xsw       tail   clkb   tsw    vdda  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; drops under 0.1 V at full tail current
 
 * ============================================================================

@@ -31,6 +31,6 @@ xfbn     obn bn nbias vdda vssa follower units=25
 * ============================================================================
 * Interpolation ring
 * ============================================================================
-xring    ap bp an bn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 cm interp
+xring    ap bp an bn t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 cm vssa interp
 
 .ends core

@@ -26,10 +26,10 @@ xin      outp   vinn   tn     vssa  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
 xrn      outn   refn   tn     vssa  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tails, two unit sinks each
-xtp      tp     nbias  vssa   vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 m=2
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtn      tn     nbias  vssa   vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 m=2
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tails, two unit sinks each as one two-finger device
+xtp      tp     nbias  vssa   vssa  sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2
++ ad=2.32 as=2.32 pd=17.16 ps=17.16
+xtn      tn     nbias  vssa   vssa  sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2
++ ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 .ends preamp
