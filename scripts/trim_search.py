@@ -23,6 +23,10 @@ SEARCH_INPUT_V  = 0.100      # across the outer inputs while cal = 1
 STEP_TIME_NS    = 5.2        # trim and cal change just after a rising edge
 
 NOMINAL_CM_V    = {"tt": 0.60, "slow": 0.48, "fast": 0.75}
+
+# At slow and fast the decisions still scattered by up to 9 mV from one clock
+# to the next at reltol = 1e-4, so their transients take a 20 ps step limit.
+STEP_LIMIT_NS   = {"tt": None, "slow": 0.02, "fast": 0.02}
 CM_SHIFTS_V     = (0.0, -0.05, 0.05)
 
 RAW_SPAN_V      = 0.040
@@ -213,11 +217,21 @@ class Simulator:
 # Bench runs
 # ============================================================================
 
+def transient_command(stop_ns, step_limit_ns=None):
+    command = f"tran 0.2n {stop_ns}n"
+    if step_limit_ns is not None:
+        if step_limit_ns <= 0:
+            raise BenchError(f"step limit {step_limit_ns} ns is not positive")
+        command += f" 0 {step_limit_ns * 1e3:g}p"
+    return command
+
+
 class Bench:
-    def __init__(self, simulator, vdd, vddd):
+    def __init__(self, simulator, vdd, vddd, step_limit_ns=None):
         self.simulator = simulator
         self.vdd = vdd
         self.vddd = vddd
+        self.step_limit_ns = step_limit_ns
         self.trials = 0
 
     def _levels(self, name, first, second):
@@ -233,8 +247,8 @@ class Bench:
                                          trim_bits(second_trim))):
             commands.append(self._levels(f"vtrim{bit}", a * self.vddd,
                                          b * self.vddd))
-        stop = clocks * PERIOD_NS
-        commands.append(f"tran 0.2n {stop}n")
+        commands.append(transient_command(clocks * PERIOD_NS,
+                                          self.step_limit_ns))
         names = []
         for clock in range(1, clocks + 1):
             names.append(f"d{clock}")
@@ -330,7 +344,7 @@ def main():
     results = []
     with open(folder / "ngspice.log", "w") as log:
         simulator = Simulator(deck, folder, log)
-        bench = Bench(simulator, vdd, vddd)
+        bench = Bench(simulator, vdd, vddd, STEP_LIMIT_NS[corner])
         previous = None
         for shift in CM_SHIFTS_V:
             cm = NOMINAL_CM_V[corner] + shift
