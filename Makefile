@@ -8,7 +8,7 @@ PYTHON   ?= python3
 LOGIC_SOURCES = rtl/lizfa_logic.sv rtl/lizfa_cosim.sv
 LOGIC_IMAGE   = build/logic/lizfa_cosim.vvp
 
-.PHONY: all logic stimulus adc test clean
+.PHONY: all logic python stimulus adc test clean
 
 all: logic
 
@@ -23,10 +23,18 @@ $(LOGIC_IMAGE): $(LOGIC_SOURCES)
 	$(IVERILOG) -g2012 -Wall -s lizfa_cosim -o $@ $(LOGIC_SOURCES)
 
 # ============================================================================
+# Python packages for the scripts and tests
+# ============================================================================
+
+python:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# ============================================================================
 # Tests
 # ============================================================================
 
-test: logic
+test: logic python
 	$(PYTHON) -m pytest -q tests
 
 # ============================================================================
@@ -36,7 +44,7 @@ test: logic
 stimulus:
 	$(PYTHON) scripts/make_adc_stimulus.py benches/include/adc_stimulus.inc
 
-adc: logic
+adc: logic python
 	signoff sim signoff/lizfa.toml adc --corner tt
 
 clean:
