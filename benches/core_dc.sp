@@ -1,6 +1,6 @@
-LIZFA folder core DC sweep
+LIZFA folder core crossings on a slow input ramp
 * ----------------------------------------------------------------------------
-* core_dc.sp  folder core DC sweep, crossings and spacing
+* core_dc.sp  folder core crossings and spacing on an input ramp
 * ----------------------------------------------------------------------------
 
 .include $ROOT/cells/core.spice
@@ -23,7 +23,8 @@ rreflo   reflo   vrefl   20
 * ============================================================================
 * vx holds the input position in LSB. The differential input is
 * -0.4 V + 12.5 mV * x about 1.10 V, driven through 50 ohm a side.
-vx       xpos    0       dc 0 ac 0
+* The ramp holds x at -20 for 2 us, then rises at 1 LSB/us to 84.
+vx       xpos    0       dc -20 pwl(0 -20 2u -20 106u 84)
 bdrivep  drivep  0       v = 1.1 + (-0.4 + 0.0125 * v(xpos)) / 2
 bdriven  driven  0       v = 1.1 - (-0.4 + 0.0125 * v(xpos)) / 2
 rdrivep  drivep  vinp    50
@@ -44,42 +45,48 @@ xdut     vinp vinn vrefh vrefl clk 0
 + nbias vdda 0 lizfa
 
 * ============================================================================
-* Sweep
+* Operating point
 * ============================================================================
 * With the clock low the comparator tail and trim nodes float, their switches
-* off. A shunt of 100 Mohm on every node lets each sweep point converge
-* without gmin stepping, and draws nothing that the figures can see.
+* off. A shunt of 100 Mohm on every node gives them a DC path and draws
+* nothing that the figures can see. The output latches settle on their
+* balance point, which loads no ring tap.
 .options rshunt=1e8
 
-* With the clock low every comparator output latch holds its state. These
-* nodesets pick one, so that no sweep starts on the balance point of a latch.
-.nodeset
-+ v(xdut.xcomp0.q)=0 v(xdut.xcomp0.qn)={vdd}
-+ v(xdut.xcomp1.q)=0 v(xdut.xcomp1.qn)={vdd}
-+ v(xdut.xcomp2.q)=0 v(xdut.xcomp2.qn)={vdd}
-+ v(xdut.xcomp3.q)=0 v(xdut.xcomp3.qn)={vdd}
-+ v(xdut.xcomp4.q)=0 v(xdut.xcomp4.qn)={vdd}
-+ v(xdut.xcomp5.q)=0 v(xdut.xcomp5.qn)={vdd}
-+ v(xdut.xcomp6.q)=0 v(xdut.xcomp6.qn)={vdd}
-+ v(xdut.xcomp7.q)=0 v(xdut.xcomp7.qn)={vdd}
-+ v(xdut.xcomp8.q)=0 v(xdut.xcomp8.qn)={vdd}
-+ v(xdut.xcomp9.q)=0 v(xdut.xcomp9.qn)={vdd}
-+ v(xdut.xcomp10.q)=0 v(xdut.xcomp10.qn)={vdd}
-+ v(xdut.xcomp11.q)=0 v(xdut.xcomp11.qn)={vdd}
-+ v(xdut.xcomp12.q)=0 v(xdut.xcomp12.qn)={vdd}
-+ v(xdut.xcomp13.q)=0 v(xdut.xcomp13.qn)={vdd}
+* From scratch the Newton solve of the top level fails, and ngspice then steps
+* gmin for some 400 iterations at every operating point. These hints on the
+* bias line and the fold outputs let it converge in about 35. Where they miss,
+* ngspice falls back to the gmin steps.
+.nodeset v(nbias)=0.72
++ v(xdut.f0p)=1.13 v(xdut.f0n)=1.13 v(xdut.f1p)=1.13 v(xdut.f1n)=1.13
++ v(xdut.f2p)=1.13 v(xdut.f2n)=1.13 v(xdut.f3p)=1.13 v(xdut.f3n)=1.13
 
+* ============================================================================
+* Ramp
+* ============================================================================
 .control
-* KLU and more Newton iterations cut the gmin stepping at each sweep point
-option klu itl1=500 itl2=500
-dc vx -20 84 1
+option klu reltol=1e-4
+save xpos
++ xdut.fb0p xdut.fb0n xdut.fb1p xdut.fb1n xdut.fb2p xdut.fb2n xdut.fb3p xdut.fb3n
++ xdut.xcore.dap xdut.xcore.dan xdut.xcore.dbp xdut.xcore.dbn
++ xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7
++ xdut.t8 xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15
 
-let fb0  = v(xdut.fb0p) - v(xdut.fb0n)
-let fb1  = v(xdut.fb1p) - v(xdut.fb1n)
-let fb2  = v(xdut.fb2p) - v(xdut.fb2n)
-let fb3  = v(xdut.fb3p) - v(xdut.fb3n)
-let tdpa = v(xdut.xcore.dap) - v(xdut.xcore.dan)
-let tdpb = v(xdut.xcore.dbp) - v(xdut.xcore.dbn)
+* The ramp lags the DC transfer by the path delay, about 0.005 LSB alike at
+* every crossing, so the gaps match a DC sweep.
+tran 0.25u 106u 2u 0.25u
+
+* uniform steps of 0.25 LSB, x as the sweep
+linearize
+let x = v(xpos)
+setscale x
+
+let fb0   = v(xdut.fb0p) - v(xdut.fb0n)
+let fb1   = v(xdut.fb1p) - v(xdut.fb1n)
+let fb2   = v(xdut.fb2p) - v(xdut.fb2n)
+let fb3   = v(xdut.fb3p) - v(xdut.fb3n)
+let tdpa  = v(xdut.xcore.dap) - v(xdut.xcore.dan)
+let tdpb  = v(xdut.xcore.dbp) - v(xdut.xcore.dbn)
 let fine0 = v(xdut.t0) - v(xdut.t8)
 let fine1 = v(xdut.t1) - v(xdut.t9)
 let fine2 = v(xdut.t2) - v(xdut.t10)

@@ -23,7 +23,9 @@ rreflo   reflo   vrefl   20
 * ============================================================================
 * vx holds the input position in LSB. The differential input is
 * -0.4 V + 12.5 mV * x about 1.10 V, driven through 50 ohm a side.
-vx       xpos    0       dc 0 ac 0
+* The ramp holds x at -20 for 2 us, then rises at 1 LSB/us to 84. The AC
+* runs use the DC value, which is set to each crossing in turn.
+vx       xpos    0       dc -20 ac 0 pwl(0 -20 2u -20 106u 84)
 bdrivep  drivep  0       v = 1.1 + (-0.4 + 0.0125 * v(xpos)) / 2
 bdriven  driven  0       v = 1.1 - (-0.4 + 0.0125 * v(xpos)) / 2
 rdrivep  drivep  vinp    50
@@ -44,269 +46,93 @@ xdut     vinp vinn vrefh vrefl clk 0
 + nbias vdda 0 lizfa
 
 * ============================================================================
-* Rejection at every crossing
+* Operating point
 * ============================================================================
-* A DC sweep finds the crossings of the fine comparator inputs from x = 28 to
-* 31, one for each of comparators 4 to 7. Every AC run redoes the operating
-* point of the whole converter, some 30 s, so the other 60 crossings are left
-* out to hold a run near four CPU minutes. The sweep starts at x = -20 like
-* core_dc, whose start point converges cleanly. At each crossing the input is
-* held there, and two AC runs at 33 MHz give the gain from the supply (1 V at
-* the source, before 0.5 ohm and 1 nH) and from the input (80 on vx is 1 V
-* differential) to that comparator's input pair. A shunt of 100 Mohm on every
-* node settles the comparators' floating nodes, whose trim switches and tail
-* switch are off with the clock low.
+* With the clock low the comparator tail and trim nodes float, their switches
+* off. A shunt of 100 Mohm on every node gives them a DC path and draws
+* nothing that the figures can see. The output latches settle on their
+* balance point, which loads no ring tap.
 .options rshunt=1e8
 
-* With the clock low every comparator output latch holds its state. These
-* nodesets pick one, so that no sweep starts on the balance point of a latch.
-.nodeset
-+ v(xdut.xcomp0.q)=0 v(xdut.xcomp0.qn)={vdd}
-+ v(xdut.xcomp1.q)=0 v(xdut.xcomp1.qn)={vdd}
-+ v(xdut.xcomp2.q)=0 v(xdut.xcomp2.qn)={vdd}
-+ v(xdut.xcomp3.q)=0 v(xdut.xcomp3.qn)={vdd}
-+ v(xdut.xcomp4.q)=0 v(xdut.xcomp4.qn)={vdd}
-+ v(xdut.xcomp5.q)=0 v(xdut.xcomp5.qn)={vdd}
-+ v(xdut.xcomp6.q)=0 v(xdut.xcomp6.qn)={vdd}
-+ v(xdut.xcomp7.q)=0 v(xdut.xcomp7.qn)={vdd}
-+ v(xdut.xcomp8.q)=0 v(xdut.xcomp8.qn)={vdd}
-+ v(xdut.xcomp9.q)=0 v(xdut.xcomp9.qn)={vdd}
-+ v(xdut.xcomp10.q)=0 v(xdut.xcomp10.qn)={vdd}
-+ v(xdut.xcomp11.q)=0 v(xdut.xcomp11.qn)={vdd}
-+ v(xdut.xcomp12.q)=0 v(xdut.xcomp12.qn)={vdd}
-+ v(xdut.xcomp13.q)=0 v(xdut.xcomp13.qn)={vdd}
+* From scratch the Newton solve of the top level fails, and ngspice then steps
+* gmin for some 400 iterations at every operating point. These hints on the
+* bias line and the fold outputs let it converge in about 35. Where they miss,
+* ngspice falls back to the gmin steps.
+.nodeset v(nbias)=0.72
++ v(xdut.f0p)=1.13 v(xdut.f0n)=1.13 v(xdut.f1p)=1.13 v(xdut.f1n)=1.13
++ v(xdut.f2p)=1.13 v(xdut.f2n)=1.13 v(xdut.f3p)=1.13 v(xdut.f3n)=1.13
 
 .control
-* KLU and more Newton iterations cut the gmin stepping at each sweep point
-option klu itl1=500 itl2=500
-dc vx -20 32 1
+option klu reltol=1e-4
+save xpos
++ xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 xdut.t6 xdut.t7
++ xdut.t8 xdut.t9 xdut.t10 xdut.t11 xdut.t12 xdut.t13 xdut.t14 xdut.t15
+
+* ============================================================================
+* Crossings on the ramp
+* ============================================================================
+tran 0.25u 106u 2u 0.25u
+linearize
 let position = v(xpos)
 let last = length(position) - 1
 
-* comparator 0
-let diff = v(xdut.t0) - v(xdut.t8)
-set found0 = ( )
-let i = 0
-while i < last
-  if diff[i] * diff[i + 1] < 0
-    let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 27.5 & cross < 31.5
-      set found0 = ( $found0 $&cross )
+* Every crossing within 4 LSB of the range is kept. crossings.py judges those
+* between the crossings at the two ends of the range, as for the gaps.
+set owners = ( )
+set levels = ( )
+set rows = ( )
+let count = 0
+let n = 0
+while n < 8
+  let m = n + 8
+  let diff = v(xdut.t$&n) - v(xdut.t$&m)
+  let i = 0
+  while i < last
+    if diff[i] * diff[i + 1] < 0
+      let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
+      if cross > -4 & cross < 67
+        let count = count + 1
+        set owners = ( $owners $&n )
+        set levels = ( $levels $&cross )
+        set rows = ( $rows $&count )
+      end
     end
+    let i = i + 1
   end
-  let i = i + 1
+  let n = n + 1
 end
 
-* comparator 1
-let diff = v(xdut.t1) - v(xdut.t9)
-set found1 = ( )
-let i = 0
-while i < last
-  if diff[i] * diff[i + 1] < 0
-    let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 27.5 & cross < 31.5
-      set found1 = ( $found1 $&cross )
-    end
-  end
-  let i = i + 1
-end
-
-* comparator 2
-let diff = v(xdut.t2) - v(xdut.t10)
-set found2 = ( )
-let i = 0
-while i < last
-  if diff[i] * diff[i + 1] < 0
-    let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 27.5 & cross < 31.5
-      set found2 = ( $found2 $&cross )
-    end
-  end
-  let i = i + 1
-end
-
-* comparator 3
-let diff = v(xdut.t3) - v(xdut.t11)
-set found3 = ( )
-let i = 0
-while i < last
-  if diff[i] * diff[i + 1] < 0
-    let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 27.5 & cross < 31.5
-      set found3 = ( $found3 $&cross )
-    end
-  end
-  let i = i + 1
-end
-
-* comparator 4
-let diff = v(xdut.t4) - v(xdut.t12)
-set found4 = ( )
-let i = 0
-while i < last
-  if diff[i] * diff[i + 1] < 0
-    let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 27.5 & cross < 31.5
-      set found4 = ( $found4 $&cross )
-    end
-  end
-  let i = i + 1
-end
-
-* comparator 5
-let diff = v(xdut.t5) - v(xdut.t13)
-set found5 = ( )
-let i = 0
-while i < last
-  if diff[i] * diff[i + 1] < 0
-    let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 27.5 & cross < 31.5
-      set found5 = ( $found5 $&cross )
-    end
-  end
-  let i = i + 1
-end
-
-* comparator 6
-let diff = v(xdut.t6) - v(xdut.t14)
-set found6 = ( )
-let i = 0
-while i < last
-  if diff[i] * diff[i + 1] < 0
-    let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 27.5 & cross < 31.5
-      set found6 = ( $found6 $&cross )
-    end
-  end
-  let i = i + 1
-end
-
-* comparator 7
-let diff = v(xdut.t7) - v(xdut.t15)
-set found7 = ( )
-let i = 0
-while i < last
-  if diff[i] * diff[i + 1] < 0
-    let cross = position[i] - diff[i] * (position[i + 1] - position[i]) / (diff[i + 1] - diff[i])
-    if cross > 27.5 & cross < 31.5
-      set found7 = ( $found7 $&cross )
-    end
-  end
-  let i = i + 1
-end
-
+* ============================================================================
+* Gains at each crossing
+* ============================================================================
+* The input is held at each crossing in turn. One AC run takes the gain from
+* the supply (1 V at the source, before 0.5 ohm and 1 nH) and one from the
+* input (80 on vx is 1 V differential), both to that comparator's input pair.
+* Every AC run solves its own operating point, which the nodesets above keep
+* to a few dozen iterations. The plots of each level are dropped after it.
+destroy all
 echo -n > core_psrr.txt
 
-foreach level $found0
+foreach row $rows
+  set owner = $owners[$row]
+  set level = $levels[$row]
+  let other = $owner + 8
+  set partner = $&other
   alter vx dc = $level
-  alter @vsupply[acmag] = 1
-  alter @vx[acmag] = 0
-  ac lin 1 33meg 33meg
-  let supply = mag(v(xdut.t0) - v(xdut.t8))
-  set supplygain = "$&supply"
-  alter @vsupply[acmag] = 0
-  alter @vx[acmag] = 80
-  ac lin 1 33meg 33meg
-  let input = mag(v(xdut.t0) - v(xdut.t8))
-  echo 0 $level $&input $supplygain >> core_psrr.txt
-end
 
-foreach level $found1
-  alter vx dc = $level
   alter @vsupply[acmag] = 1
   alter @vx[acmag] = 0
   ac lin 1 33meg 33meg
-  let supply = mag(v(xdut.t1) - v(xdut.t9))
-  set supplygain = "$&supply"
-  alter @vsupply[acmag] = 0
-  alter @vx[acmag] = 80
-  ac lin 1 33meg 33meg
-  let input = mag(v(xdut.t1) - v(xdut.t9))
-  echo 1 $level $&input $supplygain >> core_psrr.txt
-end
+  let supply = mag(v(xdut.t$owner) - v(xdut.t$partner))
+  set supplygain = $&supply
 
-foreach level $found2
-  alter vx dc = $level
-  alter @vsupply[acmag] = 1
-  alter @vx[acmag] = 0
-  ac lin 1 33meg 33meg
-  let supply = mag(v(xdut.t2) - v(xdut.t10))
-  set supplygain = "$&supply"
   alter @vsupply[acmag] = 0
   alter @vx[acmag] = 80
   ac lin 1 33meg 33meg
-  let input = mag(v(xdut.t2) - v(xdut.t10))
-  echo 2 $level $&input $supplygain >> core_psrr.txt
-end
+  let input = mag(v(xdut.t$owner) - v(xdut.t$partner))
+  echo $owner $level $&input $supplygain >> core_psrr.txt
 
-foreach level $found3
-  alter vx dc = $level
-  alter @vsupply[acmag] = 1
-  alter @vx[acmag] = 0
-  ac lin 1 33meg 33meg
-  let supply = mag(v(xdut.t3) - v(xdut.t11))
-  set supplygain = "$&supply"
-  alter @vsupply[acmag] = 0
-  alter @vx[acmag] = 80
-  ac lin 1 33meg 33meg
-  let input = mag(v(xdut.t3) - v(xdut.t11))
-  echo 3 $level $&input $supplygain >> core_psrr.txt
-end
-
-foreach level $found4
-  alter vx dc = $level
-  alter @vsupply[acmag] = 1
-  alter @vx[acmag] = 0
-  ac lin 1 33meg 33meg
-  let supply = mag(v(xdut.t4) - v(xdut.t12))
-  set supplygain = "$&supply"
-  alter @vsupply[acmag] = 0
-  alter @vx[acmag] = 80
-  ac lin 1 33meg 33meg
-  let input = mag(v(xdut.t4) - v(xdut.t12))
-  echo 4 $level $&input $supplygain >> core_psrr.txt
-end
-
-foreach level $found5
-  alter vx dc = $level
-  alter @vsupply[acmag] = 1
-  alter @vx[acmag] = 0
-  ac lin 1 33meg 33meg
-  let supply = mag(v(xdut.t5) - v(xdut.t13))
-  set supplygain = "$&supply"
-  alter @vsupply[acmag] = 0
-  alter @vx[acmag] = 80
-  ac lin 1 33meg 33meg
-  let input = mag(v(xdut.t5) - v(xdut.t13))
-  echo 5 $level $&input $supplygain >> core_psrr.txt
-end
-
-foreach level $found6
-  alter vx dc = $level
-  alter @vsupply[acmag] = 1
-  alter @vx[acmag] = 0
-  ac lin 1 33meg 33meg
-  let supply = mag(v(xdut.t6) - v(xdut.t14))
-  set supplygain = "$&supply"
-  alter @vsupply[acmag] = 0
-  alter @vx[acmag] = 80
-  ac lin 1 33meg 33meg
-  let input = mag(v(xdut.t6) - v(xdut.t14))
-  echo 6 $level $&input $supplygain >> core_psrr.txt
-end
-
-foreach level $found7
-  alter vx dc = $level
-  alter @vsupply[acmag] = 1
-  alter @vx[acmag] = 0
-  ac lin 1 33meg 33meg
-  let supply = mag(v(xdut.t7) - v(xdut.t15))
-  set supplygain = "$&supply"
-  alter @vsupply[acmag] = 0
-  alter @vx[acmag] = 80
-  ac lin 1 33meg 33meg
-  let input = mag(v(xdut.t7) - v(xdut.t15))
-  echo 7 $level $&input $supplygain >> core_psrr.txt
+  destroy all
 end
 .endc
 

@@ -179,7 +179,9 @@ def dc_figures(path):
 def psrr_figures(path, span=RANGE):
     """Rows of comparator, position, input gain and supply gain, one per crossing.
 
-    Every crossing k + 8m of comparator k within span must have its row.
+    Every crossing k + 8m of comparator k within span must have its row. As for
+    the crossing gaps, the worst is taken between the crossings at the two ends
+    of the span, or half an LSB beyond them, whichever is wider.
     """
     try:
         with open(path) as handle:
@@ -200,9 +202,14 @@ def psrr_figures(path, span=RANGE):
             covered.add((comparator, nearest))
     if absent := sorted(expected - covered):
         raise InputError(f"{path} has no rejection at {len(absent)} crossings, first at x = {absent[0][1]}")
-    rejection = [(20 * math.log10(gain / supply), x) for _, x, gain, supply in rows]
+    edges = []
+    for target in span:
+        near = [x for comparator, x, _, _ in rows if comparator == target % FINE and abs(x - target) <= REACH]
+        edges.append(min(near, key=lambda x: abs(x - target)))
+    lo, hi = min(span[0] - 0.5, edges[0]), max(span[1] + 0.5, edges[1])
+    rejection = [(20 * math.log10(gain / supply), x) for _, x, gain, supply in rows if lo <= x <= hi]
     low = min(rejection)
-    return {"psrr_db": low[0], "psrr_worst_x_lsb": low[1], "psrr_points": len(rows)}
+    return {"psrr_db": low[0], "psrr_worst_x_lsb": low[1], "psrr_points": len(rejection)}
 
 
 def main(argv=None):

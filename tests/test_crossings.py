@@ -142,6 +142,23 @@ def test_rejection_takes_the_lowest(case):
     assert figures["psrr_points"] == 64
 
 
+@pytest.mark.parametrize("case", ["psrr_outside_first.txt", "psrr_outside_last.txt"])
+def test_rejection_beyond_the_range_ends_is_left_out(case):
+    code, figures = run("psrr", case)
+    assert code == 0
+    assert figures["psrr_db"] == pytest.approx(33.0, abs=1e-3)
+    assert figures["psrr_worst_x_lsb"] == pytest.approx(30.05)
+    assert figures["psrr_points"] == 64
+
+
+def test_range_end_follows_its_crossing():
+    code, figures = run("psrr", "psrr_edge_low.txt")
+    assert code == 0
+    assert figures["psrr_db"] == pytest.approx(26.0, abs=1e-3)
+    assert figures["psrr_worst_x_lsb"] == pytest.approx(-0.8)
+    assert figures["psrr_points"] == 64
+
+
 @pytest.mark.parametrize("case", ["psrr_missing.txt", "psrr_garbled.txt", "absent_psrr.txt"])
 def test_bad_rejection_table_fails(case):
     code, figures = run("psrr", case)
