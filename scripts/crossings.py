@@ -167,11 +167,15 @@ def dc_figures(path):
     for name, expected in TDP.items():
         pairs = match(crossings(table["sweep"], table[name]), expected)
         found = [(target, item) for target, item in pairs if item is not None]
-        if len(found) != len(expected):
-            raise InputError(f"{name} misses {len(expected) - len(found)} of its crossings in the range")
         inside = (table["sweep"] >= RANGE[0]) & (table["sweep"] <= RANGE[1] + 1)
-        figures[f"{name}_slope_mv"] = 1e3 * min(abs(item[1]) for _, item in found)
-        figures[f"{name}_offset_lsb"] = worst(item[0] - target for target, item in found)
+        # A missing crossing reads as no slope and an offset of the whole sweep.
+        if len(found) == len(expected):
+            figures[f"{name}_slope_mv"] = 1e3 * min(abs(item[1]) for _, item in found)
+            figures[f"{name}_offset_lsb"] = worst(item[0] - target for target, item in found)
+        else:
+            figures[f"{name}_slope_mv"] = 0.0
+            figures[f"{name}_offset_lsb"] = float(table["sweep"][-1] - table["sweep"][0])
+        figures[f"{name}_missing"] = len(expected) - len(found)
         figures[f"{name}_swing_mv"] = 1e3 * float(np.ptp(table[name][inside])) / 2
     return figures
 

@@ -122,6 +122,29 @@ def test_missing_fold_crossing_is_reported():
     assert figures["fb1_error_lsb"] > 50
 
 
+def test_missing_tdp_crossings_are_reported(tmp_path):
+    # tdpa lifted above zero from x = 10 to 22 loses its crossings at 12 and 20
+    lines = (CASES / "ideal_dc.txt").read_text().splitlines()
+    names = lines[0].split()
+    column = names.index("tdpa")
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        if 10 <= float(fields[0]) <= 22:
+            fields[column] = repr(abs(float(fields[column])) + 1e-3)
+        rows.append(" ".join(fields))
+    table = tmp_path / "lifted_tdpa_dc.txt"
+    table.write_text("\n".join(rows) + "\n")
+    figures = crossings.dc_figures(str(table))
+    assert figures["tdpa_missing"] == 2
+    assert figures["tdpa_slope_mv"] == 0.0
+    assert figures["tdpa_offset_lsb"] > 50
+    assert figures["tdpb_missing"] == 0
+    assert figures["tdpb_slope_mv"] > 10
+    # the fine crossings still give the spacing
+    assert figures["spacing_min_lsb"] == pytest.approx(1.0, abs=1e-3)
+
+
 @pytest.mark.parametrize("case", ["garbled_dc.txt", "short_dc.txt", "absent_dc.txt"])
 def test_bad_dc_table_fails(case):
     code, figures = run("dc", case)
