@@ -24,9 +24,10 @@ STEP_TIME_NS    = 5.2        # trim and cal change just after a rising edge
 
 NOMINAL_CM_V    = {"tt": 0.60, "slow": 0.48, "fast": 0.75}
 
-# At slow and fast the decisions still scattered by up to 9 mV from one clock
-# to the next at reltol = 1e-4, so their transients take a 20 ps step limit.
-STEP_LIMIT_NS   = {"tt": None, "slow": 0.02, "fast": 0.02}
+# At reltol = 1e-4 alone the decisions still scattered by several mV from one
+# clock to the next (a search ended two codes off at tt, up to four at slow
+# and fast), so every transient takes a 20 ps step limit.
+STEP_LIMIT_NS   = 0.02
 CM_SHIFTS_V     = (0.0, -0.05, 0.05)
 
 RAW_SPAN_V      = 0.040
@@ -344,7 +345,7 @@ def main():
     results = []
     with open(folder / "ngspice.log", "w") as log:
         simulator = Simulator(deck, folder, log)
-        bench = Bench(simulator, vdd, vddd, STEP_LIMIT_NS[corner])
+        bench = Bench(simulator, vdd, vddd, STEP_LIMIT_NS)
         previous = None
         for shift in CM_SHIFTS_V:
             cm = NOMINAL_CM_V[corner] + shift

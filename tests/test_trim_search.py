@@ -163,7 +163,7 @@ def test_figures_need_results():
 def test_transient_step_limit():
     assert ts.transient_command(20.0) == "tran 0.2n 20.0n"
     assert ts.transient_command(80.0, 0.02) == "tran 0.2n 80.0n 0 20p"
-    assert ts.STEP_LIMIT_NS["slow"] == ts.STEP_LIMIT_NS["fast"] == 0.02
+    assert ts.STEP_LIMIT_NS == 0.02
     with pytest.raises(ts.BenchError):
         ts.transient_command(20.0, 0.0)
 
