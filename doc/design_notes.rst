@@ -13,6 +13,14 @@ Noisy decisions near the trip point
    Decisions scattered by about 4 mV at the default reltol, which was
    numerical error. The trim bench runs at reltol = 1e-4.
 
+Trim searches ending codes off
+   At reltol = 1e-4 the trim bench's decisions at slow and fast still
+   scattered by up to 9 mV from one clock to the next, so 4 of 90 samples
+   ended 3.2 to 4.2 mV off. The search's transients took a 20 ps step limit
+   at slow and fast. A later tt run without it then ended one sample two codes
+   off (6.3 mV at 0.65 V, seed 19), so every corner takes the limit, at about
+   twice the CPU time.
+
 Hysteresis from the SR latch
    A NOR latch hung directly on the StrongARM outputs loaded them
    differently with the stored state, giving about 6 mV of hysteresis.
@@ -84,53 +92,69 @@ TDP slope too small
    common mode was lowered to 1.15 V, the TDP pairs enlarged and RD/RT set
    near 1.
 
-DC sweeps of the top level step gmin at many points
-   With the clock low the comparators' tail and trim-capacitor nodes float
-   and their output latches hold a state. The core decks add a 100 MOhm
-   shunt on every node and nodesets on the latches. Some mismatch samples
-   still converge slowly, so a run is bounded in minutes.
+Core benches timing out under signoff
+   signoff runs ngspice in its compatibility mode, which solves every DC
+   sweep point as a new operating point, and the analog top needed gmin
+   stepping (some 400 iterations) at each, so every core_dc and core_psrr run
+   hit its limit. The crossings now come from a 100 us input ramp (x from -20
+   to 84 at 1 LSB/us), which pays for one operating point. Nodesets on nbias
+   and the fold outputs let each operating point converge in about 35 Newton
+   iterations, and the old nodesets on the comparator latches went, because
+   they do not hold in that mode. At tt in plain ngspice the ramp's gaps
+   differ from a DC sweep in 0.25 LSB steps by 0.00066 LSB at most, with every
+   crossing 0.005 LSB late. core_psrr now takes all crossings from the same
+   ramp and runs AC at each, with the plots destroyed between levels. With
+   option noopiter each AC operating point stepped gmin again and the run
+   passed 6 minutes after 50 of 64 crossings, so the option is not used.
+
+Followers and tails drawn as copies
+   The followers (units of 6 um, up to 25 of them), the preamp tails and the
+   comparator tail were single devices with m copies, which share one
+   mismatch draw, so a fine follower had the spread of one 6 um unit. Each is
+   now one device with as many fingers (nf), whose mismatch is drawn for its
+   whole area. The MIM trim units keep their copies, because their mismatch
+   (0.47 % for a 1 um square) is far below a trim step.
+
+Ring resistors on global ground
+   interp tied its resistor bodies to node 0, which no port of the drawn core
+   can match. It has its own vssa pin.
 
 3. Converter
 ============
 
-Fine comparators calibrated 20 mV off their conversion offset
-   With the fine comparators clocked 2.2 ns after the coarse ones, every
-   fine comparator ended calibration at trim +6 and then read 1 at -35 mV
-   during conversion, so eight of twenty levels were one code high or low.
-   An ideal supply did not change this, while clocking the fine comparators
-   together with the coarse ones did (trims of +4 that held in conversion).
-   The likely path, not yet proven, is the coarse comparators' kickback
-   reaching the fine path through the followers, preamps and ladder while
-   the fine comparators sample, which cannot happen while their inputs sit
-   on cm. All comparators now sample
-   on one edge, and skew compensation stays open until the coarse kickback
-   is isolated.
+Codes one off at tt after calibration
+   The first converter decks ran at the default reltol (1e-3), where a
+   StrongARM decision in the converter scatters by about 25 mV. In
+   calibration all eight fine comparators shared the same numerical error
+   and ended near trim +2, and in conversion comparator 4 then read 1 at
+   -22.8 mV, so 4 of 23 levels read one code off. Four attempts on the
+   circuit (a fine clock delayed by 2.2 ns, one clock edge for all
+   comparators, levels changed 1.5 ns after the edge, the ring at half its
+   resistance) and the kickback explanation that came with them were all made
+   at the default reltol. They prove nothing and were not repeated. Every deck
+   with comparators now runs at reltol = 1e-4 (benches/include/adc_control.inc
+   for the converter decks), and adc at tt reads 0 of 23 levels wrong with
+   the same cells.
 
-Codes one off at tt after calibration (tt_code_errors, unmet)
-   Fine comparators read 1 with -22 to -33 mV at their inputs after
-   calibration, while the DC crossings of the folder lie within 0.25 LSB
-   (about 12 mV) of ideal. The attempts, each a whole adc run at tt:
+Tighter simulation check of the converter decks
+   Each converter figure that a decision sets was checked once with a 20 ps
+   step limit (tmax = 20p in the deck) against the 0.1 ns default, at tt
+   (adc), slow and fast (adc_ripple). Every level's code and every
+   comparator's state at each sampling edge came out the same at all three
+   corners, the input common modes moved by 0.04 mV or less and power by
+   0.002 mW. The decks keep the default step. The limit costs about 1.9
+   times the CPU time (1,746 s against 922 s for adc at tt).
 
-   1. Fine comparators clocked 2.2 ns after the coarse ones: 8 of 23
-      levels wrong, every fine trim at +6.
-   2. Every comparator on one clock edge: 2 of 23 levels wrong (comparators
-      5 and 6).
-   3. Levels changed 1.5 ns after a rising edge instead of at the falling
-      edge, so each level settles 4.5 ns longer: 4 of 23 wrong (comparators
-      2, 3, 5 and 6). Settling of the fine path is therefore not the cause.
-   4. Interpolation ring at half its resistance, to halve the kickback that
-      the ring passes between neighbouring comparators: 3 of 23 wrong. The
-      ring was put back.
-
-   The same comparator and search leave under 3 mV of residual offset in
-   the comparator_trim bench, whose inputs come from 1.1 kOhm taps with one
-   comparator. In the converter eight comparators share the ring and the cm
-   node, and the likely cause, not yet proven, is that their kickback at the
-   sampling edge differs between calibration (inputs on cm) and conversion
-   (inputs on the ring). Reducing the kickback
-   in the comparator (an input preamplifier or isolation between the pair
-   and the ring) is the next step. adc_ripple at slow, with the staircase of
-   attempt 2, gave every code right.
+Codes wrong at the top of the range at fast
+   adc_ripple at fast reads levels 53.5, 56.5, 60.5 and 63.5 wrong (52, 55, 61
+   and 54), with every other level and the range clamps right, and the same
+   with a 20 ps step limit. The wrong codes come from the fine comparators
+   (the coarse, sync and range bits are right at each of these levels).
+   core_dc at fast without mismatch gives fold crossings 3.3 to 3.5 LSB off,
+   a TDP swing of 35 mV and a smallest crossing gap of 0.05 LSB, which is
+   finding F3 of doc/design_review.rst. The averaged preamplifier array of
+   the revised front end answers it and is not built, so code_errors stays
+   open at fast.
 
 4. Logic and co-simulation
 ==========================
@@ -163,19 +187,36 @@ Converter run too long
    all) and the step limit was lifted to 0.1 ns.
 
 Measured CPU time
-   One comparator_trim sample at slow (three common modes, search and
-   bisections) took 66 s, and one adc_ripple run at slow took 11.5 minutes
-   (1.0 us of 1,492 MOSFETs, 133 res_high_po and 240 MIM capacitors, with
-   the logic in d_cosim). At tt under load a
-   trim sample took 59 to 112 s.
+   The following table gives the ngspice CPU time of one run of each bench,
+   measured with signoff sim on this 8-core machine while seven other runs
+   shared it. The converter decks run 1.0 us of the whole converter with the
+   logic in d_cosim.
 
-Supply rejection run cut
-   Every AC run redoes the operating point of the whole top level (about
-   30 s), so core_psrr evaluates the four crossings from x = 28 to 31 (one
-   for each of fine comparators 4 to 7), not all 64.
+   ==================  =======  ===================  ==========================
+   Bench               Corner   CPU time a run       Note
+   ==================  =======  ===================  ==========================
+   adc                 tt       922 s                1,746 s with a 20 ps limit
+   adc_ripple          tt       909 s
+   adc_ripple          slow     970 s                1,687 s with a 20 ps limit
+   adc_ripple          fast     864 s                1,634 s with a 20 ps limit
+   comparator_trim     tt       118 to 153 s         20 ps step limit (49 to
+                                a sample             57 s without)
+   comparator_trim     slow     123 to 155 s         20 ps step limit
+   comparator_trim     fast     122 to 137 s         20 ps step limit
+   core_dc             all      15 to 19 s a sample
+   core_psrr           all      89 to 106 s          two AC runs at each crossing
+   bias_startup        tt       about 2 s
+   ==================  =======  ===================  ==========================
 
-Core sweeps cut for CI time
-   Under mismatch a core_dc sample still ran after 5 minutes in CI, where
-   30 samples of each core bench would not fit the 120 minutes. Both core
-   benches sweep x in 1 LSB steps instead of 0.5 LSB, and signoff stops a
-   run after 6 minutes, so a slower sample fails its row.
+   The trim bench's 90 samples take about 200 CPU minutes, the largest share
+   of CI, the four converter runs about 61 and the 60 core runs about 60.
+
+6. Build
+========
+
+Test command failing on a fresh clone
+   make test stopped at once with "No module named pytest", because only the
+   CI script installed the Python packages. make test and make adc now install
+   requirements.txt (numpy and pytest) when either is missing. In a fresh
+   clone with an empty HOME and a new Python environment holding neither
+   package, make test installed both and passed.

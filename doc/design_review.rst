@@ -115,9 +115,9 @@ A second reading of the plan and the specification gave four more cases.
        doubled instead of cancelling.
      - major
      - The order is coarse and range first, then sync and fine. The
-       measured lags are 4.9 ns for both sync and fine. A fine clock delayed
-       by 2.2 ns broke the calibration (doc/design_notes.rst), so all
-       comparators sample together until the coarse kickback is isolated.
+       measured lags are 4.9 ns for both sync and fine. A run with the fine
+       clock delayed by 2.2 ns calibrated badly, but it ran at the default
+       reltol and proves nothing (F1). All comparators still sample together.
      - Open (clock_skew in signoff/pending), with the ramp run at
        2 LSB/ns through the coarse thresholds.
    * - S2
@@ -143,3 +143,161 @@ A second reading of the plan and the specification gave four more cases.
        given in the datasheet for the flow's input delays.
      - adc and adc_ripple. The flow's input delays are open with the flow
        (pending).
+
+3. Review of the first cut
+==========================
+
+The first cut of the whole converter was measured at review. The following
+table gives the findings, their fixes and what covers each now. Rows marked
+open stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At the default reltol a comparator decision scatters by about 25 mV,
+       so 4 of 23 levels read one code off at tt.
+     - blocking
+     - reltol = 1e-4 in every deck with comparators (adc_control.inc, the
+       trim bench, core_dc, core_psrr).
+     - adc and adc_ripple in CI; one run of each converter deck with a
+       20 ps step limit at every corner, in doc/design_notes.rst.
+   * - F2
+     - Every mismatch sample misses the crossing spacing, with gaps of 0.04
+       to 4.6 LSB, because the fold1 pairs see half of (vd - vr).
+     - blocking
+     - Averaged preamplifier array ahead of fold1 cells of single pairs.
+     - Open: the revised front end is not built (crossing_spacing rows).
+   * - F3
+     - At fast the weak-inversion folds collapse (19 of 23 levels wrong with
+       ripple, 24.3 dB rejection).
+     - blocking
+     - Folds set by the array gain, full end cells.
+     - Open with F2. core_dc, core_psrr and adc_ripple run at fast in CI.
+   * - F4
+     - The fine path lags by 4.8 to 6.1 ns with poles at 28 to 36 MHz, while
+       all comparators sample on one edge.
+     - blocking
+     - Fine-path poles raised, clkc, clks and clkf staggered by the path
+       delays.
+     - Open: the path bench, the staggered clocks and the ramp run are not
+       built (clock_skew).
+   * - F5
+     - The core benches swept x with DC sweeps, which time out under
+       signoff's compatibility mode.
+     - major
+     - Crossings from a 100 us input ramp, rejection by AC at all 64
+       crossings with noopiter.
+     - core_dc and core_psrr at every corner and sample in CI, CPU time in
+       doc/design_notes.rst.
+   * - F6
+     - Followers, preamp tails and the comparator tail were m copies that
+       share one mismatch draw.
+     - major
+     - One device of several fingers (nf) in each place.
+     - core_dc and comparator_trim samples in CI.
+   * - F7
+     - interp tied its resistor bodies to global ground.
+     - major
+     - interp has its own vssa pin.
+     - Netlist of core. LVS comes with the drawn core (core_layout, open).
+   * - F8
+     - The test command failed on a fresh clone without pytest.
+     - major
+     - make test and make adc install requirements.txt first.
+     - make test in a fresh clone with an empty HOME, in
+       doc/design_notes.rst.
+   * - F9
+     - CI took 70 of its 120 minutes with the core benches at their limit.
+     - major
+     - F5 and a CPU budget for each bench.
+     - CPU time of each bench and of each CI run in doc/design_notes.rst.
+   * - F10
+     - 4 of 90 trim samples end above 3 mV, from numerical scatter of the
+       decisions at slow and fast.
+     - major
+     - 20 ps step limit in the trim search's transients at every corner,
+       since a tt search also ended two codes off without it.
+     - comparator_trim, 30 samples at every corner in CI. The local step at
+       fast and the alternating votes are open (trim_step_fast in
+       signoff/pending).
+
+4. Review of the revised plan
+=============================
+
+The revised plan (averaged array, fold1 of single pairs, bandwidth budget
+and staggered clocks) was reviewed and checked by rough builds that were not
+kept. None of these fixes is built yet, so every row below is open and
+stands in signoff/pending under the front end, clocking and model items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Four 13 um2 lvt devices give 3.0 mV per array cell, not 2.1 mV.
+     - blocking
+     - Averaging of 3 or more, budgeted from 3.0 mV.
+     - Open: array sensitivity runs, core_dc samples.
+   * - P2
+     - fold1 loads carrying 3.5 units move every zero by 28 d LSB.
+     - blocking
+     - PMOS sources carry the DC, loads one to two units.
+     - Open: fold1 load and source sensitivity runs, core_dc samples.
+   * - P3
+     - A gain of 4 and a 300 MHz pole cannot both hold in an array cell.
+     - blocking
+     - Pole targets from the SNDR row.
+     - Open: path AC bench, model_sndr.
+   * - P4
+     - 40 um TDP pairs load the fold node to 96 MHz and 73 mV a gate.
+     - major
+     - TDP pairs of about 10 um by 1 um.
+     - Open: path AC bench, core_dc fold amplitude.
+   * - P5
+     - The plan's CPU figures exceed 30 minutes of CI on 8 cores.
+     - minor
+     - Short bisections, faults on short benches, sweeps as make targets.
+     - CI time in doc/design_notes.rst.
+   * - P6
+     - A bias mirror in each fold1 block shifts the fold common modes.
+     - blocking
+     - One shared pbias for every block's PMOS sources.
+     - Open: core_dc samples, block common-mode sensitivity run.
+   * - P7
+     - The array's end cells lose their crossings.
+     - major
+     - Dummy cells or a termination at both ends.
+     - Open: core_dc nominal at every corner.
+   * - P8
+     - The post-TDP amplifier holds the fine path at 57 MHz at slow.
+     - major
+     - Fold nodes at 90 MHz, stages after the TDP at 150 MHz or more.
+     - Open: path AC bench, model_sndr.
+   * - P9
+     - The half-period encoder path misses setup by 1.77 ns at slow.
+     - major
+     - A whole period for the encoder, latency of four clocks.
+     - Open: flow slack, logic latency tests.
+   * - P10
+     - The post-TDP amplifier's output common mode sits 70 to 140 mV below
+       the sync comparator's.
+     - major
+     - res_high_po tail in the post-TDP amplifier.
+     - Open: adc input common modes at every corner.
+   * - P11
+     - Only 18.6 mV per LSB at the fine comparator inputs at fast.
+     - minor
+     - At least 25 mV per LSB, fast sets the TDP bias.
+     - Open: core_dc fine slope at every corner, model_fit.

@@ -20,27 +20,30 @@ The fine path folds twice. Four first-stage folding blocks of cross-coupled pair
 
 ## 2. Results
 
-The following table gives the figures of the current design. Every figure is from the schematic (hand-written SPICE with junction areas and estimated wire loads) in ngspice with the kit's models; no layout is drawn yet and the model is not built, so no figure comes from an extracted layout or the model. The run named is a bench of `signoff sim signoff/lizfa.toml BENCH --corner CORNER`.
+The following table gives the figures of the current design. Every figure is from the schematic (hand-written SPICE with junction areas and estimated wire loads) in ngspice with the kit's models. No layout is drawn yet and the model is not built, so no figure comes from an extracted layout or the model, and the crossing and rejection rows, which the specification sets on the extracted core, are measured on the schematic for now. Each run named is the bench of that name in signoff/lizfa.toml, run by `signoff sim signoff/lizfa.toml BENCH --corner CORNER` and again in CI by `signoff run`.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
 | Calibration, clocks from reset release | 44 | at most 48 | adc, tt | schematic |
 | Staircase levels checked | 20 | at least 20 | adc, tt | schematic |
-| Levels with a wrong code (23 levels) | 4, unmet | 0 | adc, tt | schematic |
+| Levels with a wrong code (23 levels) | 0 | 0 | adc, tt | schematic |
 | Comparators that never change state | 0 | 0 | adc, tt | schematic |
-| Supply and reference power, converting | 7.56 mW | at most 12 mW | adc, tt | schematic |
+| Supply and reference power, converting | 7.54 mW | at most 12 mW | adc, tt | schematic |
 | Comparator input common modes | 582 to 595 mV (12.9 mV spread) | within 50 mV of each other | adc, tt | schematic |
 | Calibration clocks, 40 mVpp 33 MHz ripple | 44 | at most 48 | adc_ripple, tt, slow and fast | schematic |
-| Wrong codes with ripple | 4 at tt, 0 at slow, 19 at fast, unmet | 0 | adc_ripple, tt, slow and fast | schematic |
-| Residual comparator offset, 30 samples | 2.77 mV worst at tt, 4.17 mV at slow, unmet | at most 3 mV | comparator_trim, tt and slow | schematic |
-| Trim range, 30 samples | 45.1 mV smallest (slow) | at least 36 mV | comparator_trim, tt and slow | schematic |
-| Trim step | 3.4 to 3.5 mV | 2.4 to 5 mV | comparator_trim, tt | schematic |
-| Raw comparator offset, 30 samples | 15.8 mV worst, 6.0 mV sigma | reported | comparator_trim, tt | schematic |
-| Interpolated crossing gaps, no mismatch | 0.90 to 1.11 LSB | 0.5 to 1.5 LSB | core_dc deck in plain ngspice, tt | schematic |
-| Supply rejection at 33 MHz, first two crossings, no mismatch | 40.3 and 44.4 dB | at least 30 dB | core_psrr deck in plain ngspice, tt | schematic |
-| Bias start-up, worst of 10 ns and 100 us ramps | 152 ns | at most 1000 ns | bias_startup, slow | schematic |
+| Levels with a wrong code, with ripple | 0 at tt and slow, 4 at fast, unmet | 0 | adc_ripple, tt, slow and fast | schematic |
+| Comparators that never change state, with ripple | 0 | 0 | adc_ripple, tt, slow and fast | schematic |
+| Residual comparator offset, 30 samples | 2.48 mV at tt, 2.11 mV at slow, 2.67 mV at fast (worst) | at most 3 mV | comparator_trim, tt, slow and fast | schematic |
+| Trim range, 30 samples | 49.5 mV at tt, 43.4 mV at slow, 60.9 mV at fast (smallest) | at least 36 mV | comparator_trim, tt, slow and fast | schematic |
+| Trim step, 30 samples | 3.3 to 3.5 mV at tt, 2.9 to 3.0 mV at slow, 4.1 to 4.3 mV at fast | reported | comparator_trim, tt, slow and fast | schematic |
+| Raw comparator offset, 30 samples | 15.8 mV at tt, 14.8 mV at slow, 23.0 mV at fast (worst) | reported | comparator_trim, tt, slow and fast | schematic |
+| Interpolated crossing gaps, no mismatch | 0.91 to 1.11 LSB at tt, 0.90 to 1.19 at slow, 0.05 to 1.43 at fast | 0.5 to 1.5 LSB | core_dc, tt, slow and fast | schematic |
+| Interpolated crossing gaps, 10 samples | 0.026 to 3.99 LSB at tt, 0.028 to 3.58 at slow, 0.008 to 7.35 at fast, unmet | 0.5 to 1.5 LSB | core_dc, tt, slow and fast | schematic |
+| Supply rejection at 33 MHz, 64 crossings, no mismatch | 40.3 dB at tt, 41.1 dB at slow, 24.3 dB at fast | at least 30 dB | core_psrr, tt, slow and fast | schematic |
+| Supply rejection at 33 MHz, 10 samples | 36.6 dB at tt and 20.7 dB at slow at worst over the samples that keep every crossing (6 of 10 at tt, 7 at slow, none at fast), unmet | at least 30 dB | core_psrr, tt, slow and fast | schematic |
+| Bias start-up, worst of 10 ns and 100 us ramps | 121 ns at tt, 152 ns at slow, 97 ns at fast | at most 1000 ns | bias_startup, tt, slow and fast | schematic |
 
-The converter, ripple and trim figures are from one `signoff run signoff/lizfa.toml` in CI, and the crossing gaps and rejection from plain ngspice runs of the core decks at tt without mismatch, because under signoff those runs step gmin at every sweep point and do not finish within their limit. Rows still open stand in signoff/pending with their reasons, and doc/design_notes.rst records the failures met and the attempts on the code errors.
+Rows still open stand in signoff/pending with their reasons, and doc/design_notes.rst records the failures met on the way, the simulation checks and each bench's CPU time. Two faults of the first front end set the open rows: the fold1 cells see only half of each input difference, so mismatch moves the folds (crossing gaps), and at 100 C their transitions widen (the fast corner). The revised front end of the architecture, with an averaged preamplifier array, answers both and is not built yet.
 
 ## 3. Use
 
@@ -52,7 +55,7 @@ The tests, which CI runs:
 
     make test
 
-CI (`.ci/run`) builds the logic image, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+Both build the logic image and install the Python packages of requirements.txt where they are missing. CI (`.ci/run`) builds the logic image, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own run time.
 
 ## 4. Tools
 
@@ -61,7 +64,7 @@ CI (`.ci/run`) builds the logic image, runs `make test`, runs `signoff run` on e
 | signoff | sign-off of every specification row; only its last line SIGNOFF PASS is signed off |
 | ngspice 45 | transistor benches, with d_cosim for the logic |
 | Icarus Verilog 13 | logic image for d_cosim and the logic tests |
-| Python 3 with pytest and numpy | measurement scripts and their tests |
+| Python 3 with pytest and numpy (requirements.txt) | measurement scripts and their tests |
 
 The kit is sky130A under $PDK_ROOT, with the combined device models.
 
