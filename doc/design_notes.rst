@@ -211,6 +211,14 @@ Measured CPU time
    The trim bench's 90 samples take about 200 CPU minutes, the largest share
    of CI, the four converter runs about 61 and the 60 core runs about 60.
 
+CI time
+   The first-cut CI took 4,226 s, with the core benches at their limit. With
+   the ramp benches and the 20 ps trim limit a whole .ci/run on a clean clone
+   took 2,592 s on 8 cores (signoff's spec check 2,573 s of it) and ended
+   SIGNOFF OPEN, with only the rows of signoff/pending missed. That is over
+   the 30 minutes aimed at, and the trim samples are the part to shorten
+   first.
+
 6. Build
 ========
 
