@@ -17,16 +17,14 @@ xtdpb    fb1p fb1n fb3p fb3n dbp dbn vdda vssa tdp
 * ============================================================================
 * Amplifiers and followers
 * ============================================================================
-* Gain about 2. The 50 um loads put the outputs at the fold amplifiers' 1.25 V,
-* so all fourteen comparators sit at one input common mode.
-xampa    dap dan oap oan nbias vdda vssa amp lload=50 wpair=4 lpair=2
-xampb    dbp dbn obp obn nbias vdda vssa amp lload=50 wpair=4 lpair=2
+xampa    dap dan oap oan vdda vssa amp
+xampb    dbp dbn obp obn vdda vssa amp
 
-* 250 uA each, to drive the ring
-xfap     oap ap nbias vdda vssa follower units=25
-xfan     oan an nbias vdda vssa follower units=25
-xfbp     obp bp nbias vdda vssa follower units=25
-xfbn     obn bn nbias vdda vssa follower units=25
+* 160 uA each, to drive the ring
+xfap     oap ap nbias vdda vssa follower units=16
+xfan     oan an nbias vdda vssa follower units=16
+xfbp     obp bp nbias vdda vssa follower units=16
+xfbn     obn bn nbias vdda vssa follower units=16
 
 * ============================================================================
 * Interpolation ring

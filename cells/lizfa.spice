@@ -80,10 +80,10 @@ xfold3   vinp vinn
 + r21 r17 r13 r9 r5 r1
 + r24 r0 f3p f3n nbias vdda vssa fold1
 
-xfamp0   f0p f0n fb0p fb0n nbias vdda vssa amp
-xfamp1   f1p f1n fb1p fb1n nbias vdda vssa amp
-xfamp2   f2p f2n fb2p fb2n nbias vdda vssa amp
-xfamp3   f3p f3n fb3p fb3n nbias vdda vssa amp
+xfamp0   f0p f0n fb0p fb0n vdda vssa amp
+xfamp1   f1p f1n fb1p fb1n vdda vssa amp
+xfamp2   f2p f2n fb2p fb2n vdda vssa amp
+xfamp3   f3p f3n fb3p fb3n vdda vssa amp
 
 * est. wire: FB0 to FB3 run to the core and to the sync or dummy followers
 cwfb0p   fb0p  vssa  50f

@@ -5,26 +5,27 @@
 .subckt tdp ap an bp bn outp outn vdda vssa
 
 * ============================================================================
-* Drain loads, 12.7 kohm
+* Drain loads, about 10 kohm
 * ============================================================================
 * The pair A current flows in outn and the pair B current in outp, so the
 * output is RD/RT times the difference of the two source voltages.
-xloadn   outn   vdda   vssa   sky130_fd_pr__res_high_po w=2.85 l=110
-xloadp   outp   vdda   vssa   sky130_fd_pr__res_high_po w=2.85 l=110
+xloadn   outn   vdda   vssa   sky130_fd_pr__res_high_po w=2.85 l=86
+xloadp   outp   vdda   vssa   sky130_fd_pr__res_high_po w=2.85 l=86
 
 * ============================================================================
 * Pairs
 * ============================================================================
 * Each source follows the larger of its two gates, so it rises with the
-* magnitude of its fold. 40 um x 1 um keeps the pair offset near 1.2 mV.
-xap      outn   ap     sa     vssa  sky130_fd_pr__nfet_01v8_lvt w=40 l=1
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
-xan      outn   an     sa     vssa  sky130_fd_pr__nfet_01v8_lvt w=40 l=1
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbp      outp   bp     sb     vssa  sky130_fd_pr__nfet_01v8_lvt w=40 l=1
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbn      outp   bn     sb     vssa  sky130_fd_pr__nfet_01v8_lvt w=40 l=1
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
+* magnitude of its fold. 10 um x 1 um keeps the gate load on the fold node
+* small; the pair offset is about 2.4 mV.
+xap      outn   ap     sa     vssa  sky130_fd_pr__nfet_01v8_lvt w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xan      outn   an     sa     vssa  sky130_fd_pr__nfet_01v8_lvt w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbp      outp   bp     sb     vssa  sky130_fd_pr__nfet_01v8_lvt w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbn      outp   bn     sb     vssa  sky130_fd_pr__nfet_01v8_lvt w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ============================================================================
 * Source resistors, 12.8 kohm
