@@ -122,32 +122,62 @@ xoutn     out    q      vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1
 * ============================================================================
 * Trim
 * ============================================================================
-* A unit is the difference between one 1x1 um MIM to ground (switch on) and
-* two in series (switch off), about 1.3 fF, half the smallest MIM. The off
-* halves also load da and db by about 20 fF each, which keeps the step
-* nearly even over the code range. trim0..trim3 load da (the inp side), so a
-* larger code slows da and makes out = 1 more likely.
+* Offset-binary steering: every bit puts its capacitance on da or on db, so
+* the total load on the integrating nodes is the same at every code and the
+* step stays even across the sign change (a code 0 to 1 step of 5.1 mV and a
+* -1 to 0 step of 6.4 mV at fast with the load on one side only). The sign
+* bit steers with the inverted trim4, and a fixed half unit on db re-centres
+* the range on code 0.
+*
+* A unit (one code) is a difference of half a 1x1 um MIM (about 1.3 fF):
+* one MIM to ground with its switch on against two in series with it off.
+* Each bit's half on da and half on db differ by half its weight, so a code
+* moves da - db by one unit. Capacitors of one bit share their m, which only
+* tilts that bit's weight by the 0.5 % MIM match.
 
-* trim0, 1 unit
-xct0      da     c0     sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcs0      c0     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xst0      c0     t0     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* trim1, 2 units
-xct1      da     c1     sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
-xcs1      c1     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
-xst1      c1     t1     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* trim2, 4 units
-xct2      da     c2     sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
-xcs2      c2     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
-xst2      c2     t2     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* trim3, 8 units
-xct3      da     c3     sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
-xcs3      c3     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
-xst3      c3     t3     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; wider with its larger capacitor
-* trim4, 16 units on db
-xct4      db     c4     sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
-xcs4      c4     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
-xst4      c4     t4     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* bit 0, a quarter MIM a side: one MIM against one in series with three
+xct0a     da     c0a    sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcs0a     c0a    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=3
+xst0a     c0a    t0     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xct0b     db     c0b    sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcs0b     c0b    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=3
+xst0b     c0b    t0b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 1, half a MIM a side
+xct1a     da     c1a    sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcs1a     c1a    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xst1a     c1a    t1     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xct1b     db     c1b    sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcs1b     c1b    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xst1b     c1b    t1b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 2, one MIM a side
+xct2a     da     c2a    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
+xcs2a     c2a    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
+xst2a     c2a    t2     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xct2b     db     c2b    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
+xcs2b     c2b    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
+xst2b     c2b    t2b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 3, two MIMs a side
+xct3a     da     c3a    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
+xcs3a     c3a    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
+xst3a     c3a    t3     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; wider with its larger capacitor
+xct3b     db     c3b    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
+xcs3b     c3b    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
+xst3b     c3b    t3b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* bit 4, four MIMs a side, on da when trim4 is low
+xct4a     da     c4a    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+xcs4a     c4a    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+xst4a     c4a    t4b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xct4b     db     c4b    sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+xcs4b     c4b    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
+xst4b     c4b    t4     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* fixed half unit on db
+xcfixa    da     fa     sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcsfixa   fa     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=3
+xsfixa    fa     vssa   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcfixb    db     fb     sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcsfixb   fb     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=3
+xsfixb    fb     vdda   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Trial capacitor, half a unit on db while cal is high: one MIM to ground
 * against one MIM in series with three.
@@ -155,10 +185,7 @@ xctrial   db     ch     sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xcstrial  ch     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=3
 xstrial   ch     calx   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Dummies on da match the off trial capacitor and the extra off unit of db.
-xcdum2    da     dg     sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcsdum2   dg     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xsdum2    dg     vssa   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* dummy on da for the off trial capacitor
 xcdum     da     dh     sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xcsdum    dh     vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=3
 xsdum     dh     vssa   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
