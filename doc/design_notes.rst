@@ -55,6 +55,30 @@ Calibration and conversion offsets disagreeing
    each side has its own 1.1 kOhm shunt resistor to cm, cm carries 1 pF, and
    the switches are wide transmission gates.
 
+Uneven trim step across the sign change
+   Bits 0 to 3 loaded da and the sign bit loaded db, so the total trim load
+   ran from none at code 0 to 31 units at code -1. At fast (0.80 V, one
+   mismatch sample) the step from code 0 to 1 was 5.1 mV and from -1 to 0
+   6.4 mV, above the 5 mV that keeps the rounded residual at 2.5 mV. Every
+   bit now steers its capacitance between da and db (offset binary, the sign
+   bit driven inverted), and a fixed half unit on db re-centres code 0. The
+   same sample then stepped 4.0 to 4.5 mV from code -3 to 3 at fast and 2.8
+   to 3.1 mV from -2 to 2 at slow (0.48 V). Ten samples gave mean steps of
+   4.05 to 4.16 mV at fast and 2.66 to 2.78 mV at slow, with trim ranges of
+   at least 60.3 and 39.5 mV and residuals of at most 2.02 and 1.45 mV.
+
+Mixed votes at one search step
+   With the 20 ps step limit, 3 of 450 search steps at fast (30 samples of
+   the earlier trim) voted a mixed pattern, one of them 1010101. Eight
+   decisions in a row at fixed inputs near the trip point (fast, 0.80 V)
+   read all 0 at 0.2 mV below it, 10101010 at 0.02 mV below it and all 1 at
+   0.02 mV above it. Each decision leaves a memory of about 0.05 mV against
+   the next, so a trial level within about 0.1 mV of the trip point
+   alternates. The majority then decides that step by its first votes, which
+   costs at most about 0.1 mV of residual. With the new trim, 10 samples at
+   fast and at slow gave 2 and 1 mixed steps of 150 each (0111011, 0000001
+   and 1110000), and every residual stayed within half a mean step.
+
 Mismatch draws follow instance order
    A deck with a different instance list is a different mismatch sample, so
    variants are compared only with identical instance lists.
