@@ -77,7 +77,7 @@ Mixed votes at one search step
    alternates. The majority then decides that step by its first votes, which
    costs at most about 0.1 mV of residual. With the new trim, 10 samples at
    fast and at slow gave 2 and 1 mixed steps of 150 each (0111011, 0000001
-   and 1110000), and every residual stayed within half a mean step.
+   and 1110000), and the residuals stayed at 2.02 mV or less.
 
 Mismatch draws follow instance order
    A deck with a different instance list is a different mismatch sample, so
