@@ -31,10 +31,10 @@ xring15 t15   bn    vssa  sky130_fd_pr__res_high_po w=1.41 l=3.88
 * driven taps
 * Follower outputs reach their taps through links that carry only comparator
 * gate current.
-xlink0  t0    bn    vssa  sky130_fd_pr__res_high_po w=1.41 l=0.50
-xlink4  t4    ap    vssa  sky130_fd_pr__res_high_po w=1.41 l=0.50
-xlink8  t8    bp    vssa  sky130_fd_pr__res_high_po w=1.41 l=0.50
-xlink12 t12   an    vssa  sky130_fd_pr__res_high_po w=1.41 l=0.50
+xlink0  t0    bn    vssa  sky130_fd_pr__res_high_po w=1.41 l=0.52
+xlink4  t4    ap    vssa  sky130_fd_pr__res_high_po w=1.41 l=0.52
+xlink8  t8    bp    vssa  sky130_fd_pr__res_high_po w=1.41 l=0.52
+xlink12 t12   an    vssa  sky130_fd_pr__res_high_po w=1.41 l=0.52
 
 * common-mode divider, 20 kohm a side
 xcmp    ap    cm    vssa  sky130_fd_pr__res_high_po w=0.69 l=41.4
