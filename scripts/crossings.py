@@ -180,6 +180,20 @@ def dc_figures(path):
     return figures
 
 
+def gap_figures(path):
+    """Distance of the worst adjacent fine crossing gap from 1 LSB.
+
+    A missing crossing gives the span of the sweep, so the figure cannot pass.
+    """
+    table = read_table(path, [f"fine{n}" for n in range(FINE)])
+    positions, missing, _ = fine_crossings(table)
+    low, high = spacing(positions)
+    span = float(table["sweep"][-1] - table["sweep"][0])
+    return {"gap_error_lsb": span if missing else max(1.0 - low, high - 1.0),
+            "spacing_min_lsb": low, "spacing_max_lsb": high,
+            "fine_crossings": len(positions), "fine_missing": missing}
+
+
 def psrr_figures(path, span=RANGE):
     """Rows of comparator, position, input gain and supply gain, one per crossing.
 
@@ -218,7 +232,7 @@ def psrr_figures(path, span=RANGE):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Crossing figures of the folder core benches.")
-    parser.add_argument("kind", choices=["dc", "psrr"])
+    parser.add_argument("kind", choices=["dc", "gaps", "psrr"])
     parser.add_argument("table", help="table written by the deck; a bare name is looked up in $SIGNOFF_DIR")
     parser.add_argument("--span", type=int, nargs=2, default=list(RANGE), metavar=("LO", "HI"),
                         help="crossings that a rejection table must cover (default: the whole range)")
@@ -229,7 +243,12 @@ def main(argv=None):
     if os.sep not in path and "SIGNOFF_DIR" in os.environ:
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
     try:
-        figures = dc_figures(path) if args.kind == "dc" else psrr_figures(path, args.span)
+        if args.kind == "dc":
+            figures = dc_figures(path)
+        elif args.kind == "gaps":
+            figures = gap_figures(path)
+        else:
+            figures = psrr_figures(path, args.span)
     except InputError as error:
         print(f"crossings.py: {error}", file=sys.stderr)
         return 1

@@ -153,6 +153,78 @@ def test_bad_dc_table_fails(case):
 
 
 # ============================================================================
+# Gap error of the core alone
+# ============================================================================
+
+def shifted_table(tmp_path, shifts):
+    """The ideal table with fine columns moved along x by the given LSB."""
+    lines = (CASES / "ideal_dc.txt").read_text().splitlines()
+    names = lines[0].split()
+    data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    for name, shift in shifts.items():
+        column = names.index(name)
+        data[:, column] = np.interp(data[:, 0] - shift, data[:, 0], data[:, column])
+    table = tmp_path / "shifted_dc.txt"
+    table.write_text(lines[0] + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in data) + "\n")
+    return str(table)
+
+
+def test_gap_error_of_ideal_folds():
+    code, figures = run("gaps", "ideal_dc.txt")
+    assert code == 0
+    assert figures["gap_error_lsb"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["fine_crossings"] == 64
+    assert figures["fine_missing"] == 0
+
+
+def test_gap_error_of_symmetric_spread():
+    code, figures = run("gaps", "wide_early_dc.txt")
+    assert code == 0
+    assert figures["gap_error_lsb"] == pytest.approx(0.4, abs=2e-3)
+
+
+def test_gap_error_takes_a_wide_gap(tmp_path):
+    # gaps of 1.3, 0.8 and 0.9 LSB around comparators 3 and 4
+    figures = crossings.gap_figures(shifted_table(tmp_path, {"fine3": 0.3, "fine4": 0.1}))
+    assert figures["spacing_max_lsb"] == pytest.approx(1.3, abs=2e-3)
+    assert figures["spacing_min_lsb"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["gap_error_lsb"] == pytest.approx(0.3, abs=2e-3)
+
+
+def test_gap_error_takes_a_narrow_gap(tmp_path):
+    # gaps of 0.7, 1.2 and 1.1 LSB around comparators 3 and 4
+    figures = crossings.gap_figures(shifted_table(tmp_path, {"fine3": -0.3, "fine4": -0.1}))
+    assert figures["spacing_min_lsb"] == pytest.approx(0.7, abs=2e-3)
+    assert figures["spacing_max_lsb"] == pytest.approx(1.2, abs=2e-3)
+    assert figures["gap_error_lsb"] == pytest.approx(0.3, abs=2e-3)
+
+
+def test_gap_error_with_a_missing_crossing_cannot_pass(tmp_path):
+    # fine5's lobe between its crossings at 13 and 21 turned over, so both vanish
+    lines = (CASES / "ideal_dc.txt").read_text().splitlines()
+    column = lines[0].split().index("fine5")
+    middle = next(float(line.split()[column]) for line in lines[1:] if float(line.split()[0]) == 17)
+    rows = [lines[0]]
+    for line in lines[1:]:
+        fields = line.split()
+        if 12.5 <= float(fields[0]) <= 21.5:
+            fields[column] = repr(-math.copysign(abs(float(fields[column])) + 1e-3, middle))
+        rows.append(" ".join(fields))
+    table = tmp_path / "missing_fine_dc.txt"
+    table.write_text("\n".join(rows) + "\n")
+    figures = crossings.gap_figures(str(table))
+    assert figures["fine_missing"] == 2
+    assert figures["gap_error_lsb"] > 50
+
+
+@pytest.mark.parametrize("case", ["garbled_dc.txt", "short_dc.txt", "absent_dc.txt"])
+def test_bad_gap_table_fails(case):
+    code, figures = run("gaps", case)
+    assert code != 0
+    assert figures == {}
+
+
+# ============================================================================
 # Rejection tables
 # ============================================================================
 
