@@ -201,7 +201,7 @@ proc element_gap {left right} {
 }
 
 # ============================================================================
-# Interpolation ring and common-mode divider
+# Interpolation ring
 # ============================================================================
 # Driven taps (bn, ap, bp, an) sit on the top heads so that the followers
 # reach them in the next channel up; odd taps sit on the bottom heads.
@@ -226,12 +226,6 @@ foreach {tap node} {t0 bn t4 ap t8 bp t12 an} {
     res_element 1 $ring_w $link_l $tap $node
 }
 res_element 1 $ring_w $link_l vssa vssa
-
-gap_element 1 $block_gap
-res_element 1 $cm_w $cm_l vssa vssa
-res_element 1 $cm_w $cm_l cm ap
-res_element 1 $cm_w $cm_l cm an
-res_element 1 $cm_w $cm_l vssa vssa
 
 # ============================================================================
 # Followers and sinks
@@ -301,7 +295,7 @@ gap_element 3 $block_gap
 tdp_block {fb1p fb1n fb3p fb3n} {dbp dbn} {sab sbb}
 
 # ============================================================================
-# Load, tail and source resistors
+# Load, tail, source and common-mode resistors
 # ============================================================================
 # Each pair of matched resistors is split into segments placed in mirror
 # order with a dummy at each end. Segment ends alternate between the bottom
@@ -348,6 +342,11 @@ matched_resistors $rd_w $rd_l $rd_segments {rdna dan vdda} {rdpa dap vdda}
 matched_resistors $rt_w $rt_l $rt_segments {rtaa saa vssa} {rtba sba vssa}
 gap_element 4 $block_gap
 amp_resistors {oap oan} taila
+gap_element 4 $block_gap
+res_element 4 $cm_w $cm_l vssa vssa
+res_element 4 $cm_w $cm_l ap cm
+res_element 4 $cm_w $cm_l an cm
+res_element 4 $cm_w $cm_l vssa vssa
 gap_element 4 $block_gap
 amp_resistors {obp obn} tailb
 gap_element 4 $block_gap
