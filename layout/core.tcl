@@ -64,10 +64,10 @@ set res_head         1.04
 load core -silent
 tech unlock *
 
-set gds_path [lindex $argv end]
-if {![string match *.gds $gds_path]} {
-    set gds_path build/layout/core.gds
-}
+# The old GDS goes first, so a script error leaves no layout behind and
+# the build fails, since magic itself exits 0 on a Tcl error.
+set gds_path build/layout/core.gds
+file delete -force $gds_path
 
 # ============================================================================
 # Helpers
