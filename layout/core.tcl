@@ -144,10 +144,7 @@ proc mos_cell {model w l nf} {
 # width. Every terminal is wired straight up or down to its net's track in
 # the channel on that side.
 
-set rows {}
 array set row_elements {}
-array set row_low {}
-array set row_high {}
 
 proc row_add {row element} {
     global row_elements
@@ -515,11 +512,9 @@ foreach net [lsort [array names channels_of]] {
 
 # track heights
 array set track_y {}
-array set channel_bottom {}
 array set row_y {}
 set y 0.0
 for {set channel 0} {$channel <= 4} {incr channel} {
-    set channel_bottom($channel) $y
     set index 0
     foreach half {lower upper} {
         if {![info exists halves([list $channel $half])]} continue
