@@ -549,6 +549,7 @@ array set track_left {}
 array set track_right {}
 array set channel_right {}
 set core_left 1e9
+set core_right -1e9
 
 foreach terminal $terminals {
     lassign $terminal row x y direction net width
@@ -561,29 +562,49 @@ foreach terminal $terminals {
     set track_right($key) [expr {[info exists track_right($key)] ? max($track_right($key), $x) : $x}]
     set channel_right($channel) [expr {[info exists channel_right($channel)] ? max($channel_right($channel), $x) : $x}]
     set core_left [expr {min($core_left, $x)}]
+    set core_right [expr {max($core_right, $x)}]
 }
 
-# jumpers between the halves of one channel
+# jumpers between the halves of one channel, each just past its own net
 foreach channel [lsort [array names channel_right]] {
-    set jumper_x [expr {$channel_right($channel) + 1.5}]
     if {![info exists halves([list $channel lower])] || ![info exists halves([list $channel upper])]} continue
+    set taken {}
     foreach net $halves([list $channel lower]) {
         if {$net ni $halves([list $channel upper]) || $net in $column_nets} continue
         set lower [list $channel lower $net]
         set upper [list $channel upper $net]
+        set jumper_x [expr {max($track_right($lower), $track_right($upper)) + 0.8}]
+        while {[llength [lmap other $taken {expr {abs($other - $jumper_x) < $column_pitch ? 1 : [continue]}}]]} {
+            set jumper_x [expr {$jumper_x + 0.2}]
+        }
+        lappend taken $jumper_x
         foreach key [list $lower $upper] {
             via2_at $jumper_x $track_y($key)
             set track_right($key) [expr {max($track_right($key), $jumper_x)}]
         }
         paint_rect m3 [expr {$jumper_x - 0.15}] [expr {$track_y($lower) - 0.19}] [expr {$jumper_x + 0.15}] [expr {$track_y($upper) + 0.19}]
-        set jumper_x [expr {$jumper_x + $column_pitch}]
     }
 }
 
-# columns for nets that span channels
+# columns for nets that span channels, on the side nearer their terminals
+array set net_sum {}
+array set net_count {}
+foreach terminal $terminals {
+    lassign $terminal row x y direction net
+    set net_sum($net) [expr {[info exists net_sum($net)] ? $net_sum($net) + $x : $x}]
+    incr net_count($net)
+}
 array set column_x {}
-set x [expr {$core_left - 3.0}]
+set left_x [expr {$core_left - 3.0}]
+set right_x [expr {$core_right + 3.0}]
 foreach net $column_nets {
+    if {$net_sum($net) / $net_count($net) < 0} {
+        set x $left_x
+        set left_x [expr {$left_x - $column_pitch}]
+    } else {
+        set x $right_x
+        set right_x [expr {$right_x + $column_pitch}]
+    }
     set column_x($net) $x
     set bottom 1e9
     set top -1e9
@@ -591,11 +612,11 @@ foreach net $column_nets {
         if {[lindex $key 2] ne $net} continue
         via2_at $x $track_y($key)
         set track_left($key) [expr {min($track_left($key), $x)}]
+        set track_right($key) [expr {max($track_right($key), $x)}]
         set bottom [expr {min($bottom, $track_y($key))}]
         set top [expr {max($top, $track_y($key))}]
     }
     paint_rect m3 [expr {$x - 0.15}] [expr {$bottom - 0.19}] [expr {$x + 0.15}] [expr {$top + 0.19}]
-    set x [expr {$x - $column_pitch}]
 }
 
 foreach key [array names track_y] {
