@@ -17,11 +17,11 @@ LIZFA drawn folder core alone on a slow input ramp
 .param fold_source = 4.5k
 .param fold_cm     = {vdd < 1.75 ? 1.20 : (vdd > 1.85 ? 1.40 : 1.30)}
 
-* One alternating sum of tanh steps per block, less the centring unit, so
-* the fold swings between -fold_peak and +fold_peak. fold_edge is the
-* half-width of each step in LSB.
+* One alternating sum of tanh steps per block, less the centring unit. Each
+* gate swings fold_peak either side of fold_cm, so the differential fold
+* peaks at twice fold_peak. fold_edge is the half-width of a step in LSB.
 .func step(x, c) {tanh((x - c) / fold_edge)}
-.func fold(x, k) {fold_peak * (step(x, 4*k - 16) - step(x, 4*k) + step(x, 4*k + 16)
+.func fold(x, k) {2 * fold_peak * (step(x, 4*k - 16) - step(x, 4*k) + step(x, 4*k + 16)
 + - step(x, 4*k + 32) + step(x, 4*k + 48) - step(x, 4*k + 64) - 1)}
 
 * ============================================================================
