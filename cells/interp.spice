@@ -30,7 +30,7 @@ xring15 t15   bn    vssa  sky130_fd_pr__res_high_po w=1.41 l=3.88
 
 * driven taps
 * Follower outputs reach their taps through links that carry only comparator
-* gate current.
+* gate current. 0.52 um is the shortest link that passes Magic's DRC.
 xlink0  t0    bn    vssa  sky130_fd_pr__res_high_po w=1.41 l=0.52
 xlink4  t4    ap    vssa  sky130_fd_pr__res_high_po w=1.41 l=0.52
 xlink8  t8    bp    vssa  sky130_fd_pr__res_high_po w=1.41 l=0.52

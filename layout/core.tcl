@@ -32,6 +32,9 @@ set follower_l       0.5
 set sink_unit_w      4.0
 set sink_l           1.0
 
+# Links are 0.52 um rather than the generator's 0.50 um minimum, because the
+# generator draws the body 0.16 um short and Magic's P+ poly.1a rule then
+# fails below 0.51 um.
 set ring_w           1.41
 set ring_outer_l     3.88
 set ring_inner_l     2.39
