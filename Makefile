@@ -8,9 +8,9 @@ PYTHON   ?= python3
 LOGIC_SOURCES = rtl/lizfa_logic.sv rtl/lizfa_cosim.sv
 LOGIC_IMAGE   = build/logic/lizfa_cosim.vvp
 
-.PHONY: all logic python stimulus adc test clean
+.PHONY: all logic layout layout_png python stimulus adc test clean
 
-all: logic
+all: logic layout
 
 # ============================================================================
 # Logic image for ngspice d_cosim
@@ -21,6 +21,25 @@ logic: $(LOGIC_IMAGE)
 $(LOGIC_IMAGE): $(LOGIC_SOURCES)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s lizfa_cosim -o $@ $(LOGIC_SOURCES)
+
+# ============================================================================
+# Drawn folder core
+# ============================================================================
+# Magic exits 0 on a Tcl error and waits at its prompt, so its input is
+# closed and the GDS itself is the test of a good run.
+
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS = build/layout/core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/core.tcl
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > $(@D)/core.log 2>&1
+	test -s $@ || { tail -n 20 $(@D)/core.log; exit 1; }
+
+layout_png: $(CORE_GDS)
+	$(PYTHON_EXE) scripts/layout_png.py $(CORE_GDS) doc/core_layout.png
 
 # ============================================================================
 # Python packages for the scripts and tests
@@ -48,4 +67,4 @@ adc: logic python
 	signoff sim signoff/lizfa.toml adc --corner tt
 
 clean:
-	rm -rf build/logic
+	rm -rf build/logic build/layout
