@@ -32,9 +32,11 @@ module lizfa_logic (
 
   assign reset_n = reset_sync[1];
 
-  // The comparators decide on the rising edge and hold their outputs for a
-  // period, so they are captured on the falling edge, half a period from both.
-  always_ff @(negedge clk or negedge reset_n)
+  // The comparator clocks are staggered by the path delays, so the last group
+  // (fine) decides several ns after the rising edge and the first (coarse)
+  // changes again soon after the next one. Every group is captured on the
+  // next rising edge, which leaves the encoder a whole period after capture.
+  always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) sample <= '0;
     else          sample <= comp;
 
@@ -83,8 +85,10 @@ module lizfa_logic (
       endcase
     end
 
-  // Phase 0 is the settling clock and its capture is discarded. The seven
-  // votes are the captures seen at phases 1 to 7.
+  // The vote counters take comp at the same edge as the capture register,
+  // not its output, so a vote is counted one clock after its decision and the
+  // search keeps seven votes in eight clocks. The decision at the edge that
+  // changed the trim is discarded at phase 0.
   assign counting = (state == Search) && (phase != 3'd0) && (phase != 3'd7);
   assign deciding = (state == Search) && (phase == 3'd7);
 
@@ -99,12 +103,12 @@ module lizfa_logic (
         level <= 5'b10000;
       end else if (deciding) begin
         ones <= 3'd0;
-        if (ones + 3'(sample[i]) >= 3'((Votes + 1) / 2))
+        if (ones + 3'(comp[i]) >= 3'((Votes + 1) / 2))
           level[bit_index] <= 1'b0;
         if (bit_index != 3'd0)
           level[bit_index - 3'd1] <= 1'b1;
       end else if (counting) begin
-        ones <= ones + 3'(sample[i]);
+        ones <= ones + 3'(comp[i]);
       end
 
     assign trim[TrimBits*i +: TrimBits] = level ^ 5'b10000;
@@ -157,7 +161,7 @@ module lizfa_logic (
     if (!reset_n) done_late <= 1'b0;
     else          done_late <= done;
 
-  always_ff @(negedge clk or negedge reset_n)
+  always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) valid_capture <= 1'b0;
     else          valid_capture <= done_late;
 

@@ -101,7 +101,7 @@ def figures(table, vdd, vddd):
     states = [set() for _ in range(COMPARATORS)]
     for index, (x, expected, in_range) in enumerate(plan.levels()):
         code = read_code(table, plan.code_read_ns(index) * 1e-9, vddd / 2)
-        capture = (plan.sample_edge_ns(index) + plan.PERIOD_NS / 2) * 1e-9
+        capture = plan.capture_read_ns(index) * 1e-9
         bits = []
         for number in range(COMPARATORS):
             high = value_at(times, column(table, f"comp{number}"), capture) > vdd / 2

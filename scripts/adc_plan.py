@@ -5,7 +5,7 @@
 PERIOD_NS = 10.0
 FIRST_RISE_NS = 2.5
 RESET_RELEASE_NS = 50.0
-LATENCY_CLOCKS = 3
+LATENCY_CLOCKS = 4
 CLOCKS_PER_LEVEL = 2
 
 # input scale about a 1.10 V common mode
@@ -19,6 +19,8 @@ CAL_HOLD_X = 8.0
 # sampled, so a level settles for almost two periods before its checked sample
 STAIRCASE_START_NS = 494.0
 EDGE_NS = 0.2
+# every comparator group is captured on the rising edge after its decision
+CAPTURE_MARGIN_NS = 0.5
 
 # comparator input common modes are averaged before reset release
 COMMON_MODE_WINDOW_NS = (20.0, 45.0)
@@ -46,6 +48,11 @@ def sample_edge_ns(index):
     """Rising edge that samples a level, the last of its clocks."""
     first = level_start_ns(index) + (FIRST_RISE_NS - STAIRCASE_START_NS) % PERIOD_NS
     return first + (CLOCKS_PER_LEVEL - 1) * PERIOD_NS
+
+
+def capture_read_ns(index):
+    """Comparator outputs of a sampled level, just before the capture edge."""
+    return sample_edge_ns(index) + PERIOD_NS - CAPTURE_MARGIN_NS
 
 
 def code_read_ns(index):

@@ -12,6 +12,8 @@ import adc_plan as plan
 
 VDD = 1.8
 VDDD = 1.8
+# comparator outputs change this long after the edge that sampled them
+DECISION_NS = 0.6
 
 
 def ideal_comparators(x):
@@ -32,8 +34,10 @@ def write_table(path, done_ns=483.0, codes=None, stuck=None, names=None, step_ns
         row = {"time": t * 1e-9, "done": VDDD if t >= done_ns else 0.0}
         code = 0
         x = plan.CAL_HOLD_X
+        decided = t - DECISION_NS
+        last_edge = plan.FIRST_RISE_NS + plan.PERIOD_NS * ((decided - plan.FIRST_RISE_NS) // plan.PERIOD_NS)
         for index, (level_x, _, _) in enumerate(levels):
-            if t >= plan.level_start_ns(index):
+            if last_edge >= plan.level_start_ns(index):
                 x = level_x
             if t >= plan.sample_edge_ns(index) + plan.LATENCY_CLOCKS * plan.PERIOD_NS:
                 code = codes[index]

@@ -33,10 +33,10 @@ def test_analysis_times():
     import make_adc_stimulus as stimulus
     # power from the first level to the end of the last of 23 levels of 20 ns
     assert plan.power_window_ns() == (494.0, 954.0)
-    # the last level is sampled at 952.5 ns, its code read 3.5 clocks later
-    assert plan.stop_ns() == 997.5
+    # the last level is sampled at 952.5 ns, its code read 4.5 clocks later
+    assert plan.stop_ns() == 1007.5
     lines = stimulus.timing().splitlines()
-    assert lines[0] == ".csparam tstop = 997.5000e-9"
+    assert lines[0] == ".csparam tstop = 1007.5000e-9"
     assert ".csparam powerfrom = 494.0000e-9" in lines
     assert ".csparam powerto = 954.0000e-9" in lines
     assert ".csparam cmto = 45.0000e-9" in lines

@@ -20,7 +20,7 @@ IMAGE = ROOT / "build" / "logic" / "lizfa_cosim.vvp"
 sys.path.insert(0, str(CASES))
 import vectors  # noqa: E402
 
-LATENCY = 3
+LATENCY = 4
 CAL_CLOCKS = 44
 
 

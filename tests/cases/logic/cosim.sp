@@ -192,7 +192,7 @@ if trim_13 ne 5
 end
 echo trim_errors = $&trim_errors
 
-* codes in the middle of each level, three clocks after its first decision
+* codes near the middle of each level, 4.5 clocks after its first decision
 let code_value = (v(code0) gt half_logic) + 2*(v(code1) gt half_logic)
 + + 4*(v(code2) gt half_logic) + 8*(v(code3) gt half_logic)
 + + 16*(v(code4) gt half_logic) + 32*(v(code5) gt half_logic)

@@ -27,6 +27,7 @@ module tb_calibration;
   // Offsets are in trim steps at the input, and a positive offset favours
   // out = 1. A decision taken within a period of a trim or cal change is
   // inverted, and every flip-th settled decision is inverted as noise.
+  // Outputs change at the staggered decision times of tb_vectors.
   real     offset [Comparators];
   integer  flip [Comparators];
   realtime changed [Comparators];
@@ -38,7 +39,7 @@ module tb_calibration;
     always @(posedge clk) begin
       real level;
       logic decision;
-      #1.5;
+      #0.1;
       level = offset[i] + $signed(trim[5*i +: 5]) - (cal ? 0.5 : 0.0);
       decision = level > 0.0;
       if ($realtime - changed[i] < 10.0) begin
@@ -47,7 +48,9 @@ module tb_calibration;
         decisions[i]++;
         if (flip[i] > 0 && decisions[i] % flip[i] == 0) decision = ~decision;
       end
-      #0.8 comp[i] = decision;
+      if (i < 8)       comp[i] <= #7.9 decision;
+      else if (i == 11) comp[i] <= #3.9 decision;
+      else             comp[i] <= #0.5 decision;
     end
   end
 

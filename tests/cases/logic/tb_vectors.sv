@@ -26,6 +26,7 @@ module tb_vectors;
   integer      expected;
   integer      tolerance;
   logic [13:0] patterns [$];
+  logic [13:0] next;
 
   initial begin
     if (!$value$plusargs("vectors=%s", path)) $fatal(1, "no +vectors given");
@@ -42,11 +43,16 @@ module tb_vectors;
     @(posedge done);
     repeat (2) @(posedge clk);
 
-    // Comparators decide at the rising edge and settle within 1 ns
+    // Staggered decisions: coarse and range change 0.6 ns after the edge,
+    // sync at 4 ns and fine at 8 ns, the ends of the capture window.
     foreach (patterns[k]) begin
       @(posedge clk);
       count = k;
-      #1 comp = patterns[k];
+      next = patterns[k];
+      comp[13:12] <= #0.6 next[13:12];
+      comp[10:8]  <= #0.6 next[10:8];
+      comp[11]    <= #4.0 next[11];
+      comp[7:0]   <= #8.0 next[7:0];
     end
     repeat (4) begin
       @(posedge clk);
