@@ -2,7 +2,7 @@
 * amp.spice  post-folder amplifier, resistor loads and tail
 * ----------------------------------------------------------------------------
 
-.subckt amp inp inn outp outn vdda vssa lload=24.6 wpair=8 lpair=1 ltail=18.6
+.subckt amp inp inn outp outn vdda vssa lload=24.6 wpair=12 lpair=0.5 ltail=13.4
 
 * ============================================================================
 * Loads, about 5.8 kohm
