@@ -21,10 +21,9 @@ cwc   clkc   vssa   60f
 * ============================================================================
 * Delay stages
 * ============================================================================
-* The sync and fine clocks are delayed by res_high_po into MIM capacitors
-* rather than by inverters alone. The analog paths lag by resistor-loaded
-* poles, so a poly RC delay follows them over corners where a gate delay
-* would not.
+* The sync and fine clocks are delayed by res_high_po into MIM capacitors.
+* The analog paths lag by resistor-loaded poles, so the delays use the same
+* resistor. Retune xrs and xrf whenever a path lag changes.
 
 * sync delay
 xdsp  dlys   early  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
