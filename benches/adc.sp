@@ -6,6 +6,7 @@ adc: whole converter at typical, clean supply
 .param tmax = 0
 
 .include $ROOT/benches/include/adc_common.inc
+.include $ROOT/benches/include/adc_stimulus.inc
 
 * clean supply
 vsupply vsup    0       {vdd}

@@ -6,6 +6,7 @@ adc_ripple: whole converter with 33 MHz supply ripple
 .param tmax = 0
 
 .include $ROOT/benches/include/adc_common.inc
+.include $ROOT/benches/include/adc_stimulus.inc
 
 * 40 mVpp of 33 MHz on the supply source
 vsupply vsup    0       sin({vdd} 0.02 33meg)

@@ -2,12 +2,11 @@
 * adc_common.inc  converter bench: sources, device and logic
 * ----------------------------------------------------------------------------
 * The deck that includes this file supplies vsup (the supply source before
-* 0.5 Ohm and 1 nH).
+* 0.5 Ohm and 1 nH) and the input sources vsigp and vsign.
 
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/lizfa.spice
 .include $ROOT/benches/include/logic.inc
-.include $ROOT/benches/include/adc_stimulus.inc
 
 * ============================================================================
 * Supply, references, input and clock

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * adc_control.inc  converter bench analysis and figures
 * ----------------------------------------------------------------------------
-* Needs .param tmax in the deck and the timing from adc_stimulus.inc.
+* Needs .param tmax in the deck and the timing from its stimulus include.
 
 * Comparator decisions scatter by some 25 mV at the default reltol, which
 * reads as a converter fault. tmax is the largest internal step; 0 leaves
