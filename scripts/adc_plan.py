@@ -15,9 +15,11 @@ COMMON_MODE_V = 1.10
 
 # x = 8 puts fine comparator 4 at its largest swing during the search
 CAL_HOLD_X = 8.0
-# levels change 1.5 ns after a rising edge, after every comparator has
-# sampled, so a level settles for almost two periods before its checked sample
-STAIRCASE_START_NS = 494.0
+# Levels change half a period after a rising edge, once the fine comparators
+# have sampled on their delayed clock. A change 1.5 ns after the edge reached
+# the ring through the leading edge of the fine path's step response before
+# clkf sampled, and read one code high at 14 of 20 levels at tt.
+STAIRCASE_START_NS = 497.5
 EDGE_NS = 0.2
 # every comparator group is captured on the rising edge after its decision
 CAPTURE_MARGIN_NS = 0.5

@@ -32,11 +32,11 @@ def test_analysis_times():
     import adc_plan as plan
     import make_adc_stimulus as stimulus
     # power from the first level to the end of the last of 23 levels of 20 ns
-    assert plan.power_window_ns() == (494.0, 954.0)
+    assert plan.power_window_ns() == (497.5, 957.5)
     # the last level is sampled at 952.5 ns, its code read 4.5 clocks later
     assert plan.stop_ns() == 1007.5
     lines = stimulus.timing().splitlines()
     assert lines[0] == ".csparam tstop = 1007.5000e-9"
-    assert ".csparam powerfrom = 494.0000e-9" in lines
-    assert ".csparam powerto = 954.0000e-9" in lines
+    assert ".csparam powerfrom = 497.5000e-9" in lines
+    assert ".csparam powerto = 957.5000e-9" in lines
     assert ".csparam cmto = 45.0000e-9" in lines
