@@ -18,13 +18,13 @@ set rt_l             111.0
 set rd_segments      2
 set rt_segments      2
 
-set amp_w            8.0
-set amp_l            1.0
+set amp_w            12.0
+set amp_l            0.5
 set amp_units        2
 set amp_load_w       1.41
 set amp_load_l       24.6
 set amp_tail_w       1.41
-set amp_tail_l       18.6
+set amp_tail_l       13.4
 
 set follower_units   16
 set follower_unit_w  6.0
