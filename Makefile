@@ -8,7 +8,7 @@ PYTHON   ?= python3
 LOGIC_SOURCES = rtl/lizfa_logic.sv rtl/lizfa_cosim.sv
 LOGIC_IMAGE   = build/logic/lizfa_cosim.vvp
 
-.PHONY: all logic layout layout_png python stimulus adc test clean
+.PHONY: all logic layout layout_png python stimulus adc ramp test clean
 
 all: logic layout
 
@@ -65,6 +65,14 @@ stimulus:
 
 adc: logic python
 	signoff sim signoff/lizfa.toml adc --corner tt
+
+# ============================================================================
+# 2 LSB/ns ramp through the coarse thresholds at slow
+# ============================================================================
+# A record for the datasheet, outside CI.
+
+ramp: logic python
+	signoff sim benches/adc_ramp.toml adc_ramp --corner slow
 
 clean:
 	rm -rf build/logic build/layout
