@@ -13,7 +13,7 @@ vsrc  vsup  0  pwl(0 0 {tramp} {vdd})
 rsup  vsup  vlc  0.5
 lsup  vlc   vdda 1n
 
-xbias nbias vdda 0 bias
+xbias nbias pbias vdda 0 bias
 xload dload nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=300 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * est. wire: nbias across the converter
 cwire nbias 0 1p

@@ -4,6 +4,7 @@ LIZFA folder core crossings on a slow input ramp
 * ----------------------------------------------------------------------------
 
 .include $ROOT/cells/core.spice
+.include $ROOT/cells/prearray.spice
 .include $ROOT/cells/lizfa.spice
 
 * ============================================================================
@@ -55,11 +56,18 @@ xdut     vinp vinn vrefh vrefl clk 0
 
 * From scratch the Newton solve of the top level fails, and ngspice then steps
 * gmin for some 400 iterations at every operating point. These hints on the
-* bias line and the fold outputs let it converge in about 35. Where they miss,
-* ngspice falls back to the gmin steps.
-.nodeset v(nbias)=0.72
-+ v(xdut.f0p)=1.13 v(xdut.f0n)=1.13 v(xdut.f1p)=1.13 v(xdut.f1n)=1.13
-+ v(xdut.f2p)=1.13 v(xdut.f2n)=1.13 v(xdut.f3p)=1.13 v(xdut.f3n)=1.13
+* bias lines, the array outputs and the fold outputs let it converge directly.
+.nodeset v(nbias)=0.72 v(xdut.pbias)=0.65
++ v(xdut.a0p)=1.45 v(xdut.a0n)=1.45 v(xdut.a1p)=1.45 v(xdut.a1n)=1.45 v(xdut.a2p)=1.45 v(xdut.a2n)=1.45
++ v(xdut.a3p)=1.45 v(xdut.a3n)=1.45 v(xdut.a4p)=1.45 v(xdut.a4n)=1.45 v(xdut.a5p)=1.45 v(xdut.a5n)=1.45
++ v(xdut.a6p)=1.45 v(xdut.a6n)=1.45 v(xdut.a7p)=1.45 v(xdut.a7n)=1.45 v(xdut.a8p)=1.45 v(xdut.a8n)=1.45
++ v(xdut.a9p)=1.45 v(xdut.a9n)=1.45 v(xdut.a10p)=1.45 v(xdut.a10n)=1.45 v(xdut.a11p)=1.45 v(xdut.a11n)=1.45
++ v(xdut.a12p)=1.45 v(xdut.a12n)=1.45 v(xdut.a13p)=1.45 v(xdut.a13n)=1.45 v(xdut.a14p)=1.45 v(xdut.a14n)=1.45
++ v(xdut.a15p)=1.45 v(xdut.a15n)=1.45 v(xdut.a16p)=1.45 v(xdut.a16n)=1.45 v(xdut.a17p)=1.45 v(xdut.a17n)=1.45
++ v(xdut.a18p)=1.45 v(xdut.a18n)=1.45 v(xdut.a19p)=1.45 v(xdut.a19n)=1.45 v(xdut.a20p)=1.45 v(xdut.a20n)=1.45
++ v(xdut.a21p)=1.45 v(xdut.a21n)=1.45 v(xdut.a22p)=1.45 v(xdut.a22n)=1.45 v(xdut.a23p)=1.45 v(xdut.a23n)=1.45
++ v(xdut.fb0p)=1.35 v(xdut.fb0n)=1.35 v(xdut.fb1p)=1.35 v(xdut.fb1n)=1.35
++ v(xdut.fb2p)=1.35 v(xdut.fb2n)=1.35 v(xdut.fb3p)=1.35 v(xdut.fb3n)=1.35
 
 * ============================================================================
 * Ramp

@@ -4,7 +4,7 @@
 * nbias sets every tail and sink: a unit sink (nfet_01v8 w=4 l=1) carries
 * about 10 uA at tt, and gm*R of the unit stays flat over corners.
 
-.subckt bias nbias vdda vssa
+.subckt bias nbias pbias vdda vssa
 
 * ============================================================================
 * Core, 10 uA a branch
@@ -34,6 +34,17 @@ xm6a  nbias  nbias  vssa  vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 
 xm6b  nbias  nbias  vssa  vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm6c  nbias  nbias  vssa  vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm6d  nbias  nbias  vssa  vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ============================================================================
+* PMOS source bias, 30 uA
+* ============================================================================
+* The sink copies a fold1 tail and the diode is half a fold1 source with the
+* same degeneration, so every source carries two tail units on all corners.
+xm7   pbias  nbias  nsrs  vssa  sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=6.96 pd=100.32 ps=100.32
+xrm7  nsrs   vssa   vssa  sky130_fd_pr__res_high_po w=2 l=13.3
+xm8   pbias  pbias  hbias vdda  sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xrm8a hbias  hmid   vssa  sky130_fd_pr__res_high_po w=2 l=15
+xrm8b hmid   vdda   vssa  sky130_fd_pr__res_high_po w=2 l=15
 
 * ============================================================================
 * Start-up

@@ -14,7 +14,7 @@
 * ============================================================================
 * Bias, clocks and decoupling
 * ============================================================================
-xbias    nbias vdda vssa bias
+xbias    nbias pbias vdda vssa bias
 xclk     clk clkc clks clkf vdda vssa clkbuf
 xdecap   vdda vssa decap
 
@@ -54,36 +54,85 @@ cwr23    r23   vssa  40f
 cwr24    r24   vssa  40f
 
 * ============================================================================
-* First-stage folders and fold amplifiers
+* Preamplifier array and first-stage folders
 * ============================================================================
-* est. wire: inputs to the four folders and five preamps
+* est. wire: inputs to the array and five preamps
 cwinp    vinp  vssa  100f
 cwinn    vinn  vssa  100f
 
-* Block k cell m crosses at x = 4k - 16 + 16m, with refp on tap k + 4m and refn
-* on tap 24 - k - 4m. The refp taps of the end cells sit one step inwards to
-* match their lighter rp pair (see fold1).
-xfold0   vinp vinn
-+ r1 r4 r8 r12 r16 r19
-+ r24 r20 r16 r12 r8 r4
-+ r24 r0 f0p f0n nbias vdda vssa fold1
-xfold1   vinp vinn
-+ r2 r5 r9 r13 r17 r20
-+ r23 r19 r15 r11 r7 r3
-+ r24 r0 f1p f1n nbias vdda vssa fold1
-xfold2   vinp vinn
-+ r3 r6 r10 r14 r18 r21
-+ r22 r18 r14 r10 r6 r2
-+ r24 r0 f2p f2n nbias vdda vssa fold1
-xfold3   vinp vinn
-+ r4 r7 r11 r15 r19 r22
-+ r21 r17 r13 r9 r5 r1
-+ r24 r0 f3p f3n nbias vdda vssa fold1
+xarray   vinp vinn
++ r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12
++ r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24
++ a0p a0n a1p a1n a2p a2n a3p a3n a4p a4n a5p a5n
++ a6p a6n a7p a7n a8p a8n a9p a9n a10p a10n a11p a11n
++ a12p a12n a13p a13n a14p a14n a15p a15n a16p a16n a17p a17n
++ a18p a18n a19p a19n a20p a20n a21p a21n a22p a22n a23p a23n
++ nbias vdda vssa prearray
 
-xfamp0   f0p f0n fb0p fb0n vdda vssa amp
-xfamp1   f1p f1n fb1p fb1n vdda vssa amp
-xfamp2   f2p f2n fb2p fb2n vdda vssa amp
-xfamp3   f3p f3n fb3p fb3n vdda vssa amp
+* est. wire: array outputs to their folders
+cwa0p    a0p   vssa  20f
+cwa0n    a0n   vssa  20f
+cwa1p    a1p   vssa  20f
+cwa1n    a1n   vssa  20f
+cwa2p    a2p   vssa  20f
+cwa2n    a2n   vssa  20f
+cwa3p    a3p   vssa  20f
+cwa3n    a3n   vssa  20f
+cwa4p    a4p   vssa  20f
+cwa4n    a4n   vssa  20f
+cwa5p    a5p   vssa  20f
+cwa5n    a5n   vssa  20f
+cwa6p    a6p   vssa  20f
+cwa6n    a6n   vssa  20f
+cwa7p    a7p   vssa  20f
+cwa7n    a7n   vssa  20f
+cwa8p    a8p   vssa  20f
+cwa8n    a8n   vssa  20f
+cwa9p    a9p   vssa  20f
+cwa9n    a9n   vssa  20f
+cwa10p   a10p  vssa  20f
+cwa10n   a10n  vssa  20f
+cwa11p   a11p  vssa  20f
+cwa11n   a11n  vssa  20f
+cwa12p   a12p  vssa  20f
+cwa12n   a12n  vssa  20f
+cwa13p   a13p  vssa  20f
+cwa13n   a13n  vssa  20f
+cwa14p   a14p  vssa  20f
+cwa14n   a14n  vssa  20f
+cwa15p   a15p  vssa  20f
+cwa15n   a15n  vssa  20f
+cwa16p   a16p  vssa  20f
+cwa16n   a16n  vssa  20f
+cwa17p   a17p  vssa  20f
+cwa17n   a17n  vssa  20f
+cwa18p   a18p  vssa  20f
+cwa18n   a18n  vssa  20f
+cwa19p   a19p  vssa  20f
+cwa19n   a19n  vssa  20f
+cwa20p   a20p  vssa  20f
+cwa20n   a20n  vssa  20f
+cwa21p   a21p  vssa  20f
+cwa21n   a21n  vssa  20f
+cwa22p   a22p  vssa  20f
+cwa22n   a22n  vssa  20f
+cwa23p   a23p  vssa  20f
+cwa23n   a23n  vssa  20f
+
+* Block k takes cells k + 4m and crosses at x = 4k - 16 + 16m. Every block's
+* PMOS sources hang on the one pbias line, so the four fold common modes move
+* together.
+xfold0   a0p a0n a4p a4n a8p a8n a12p a12n a16p a16n a20p a20n
++ fb0p fb0n nbias pbias vdda vssa fold1
+xfold1   a1p a1n a5p a5n a9p a9n a13p a13n a17p a17n a21p a21n
++ fb1p fb1n nbias pbias vdda vssa fold1
+xfold2   a2p a2n a6p a6n a10p a10n a14p a14n a18p a18n a22p a22n
++ fb2p fb2n nbias pbias vdda vssa fold1
+xfold3   a3p a3n a7p a7n a11p a11n a15p a15n a19p a19n a23p a23n
++ fb3p fb3n nbias pbias vdda vssa fold1
+
+* est. wire: pbias across the four folders
+cwpbias  pbias vssa  200f
 
 * est. wire: FB0 to FB3 run to the core and to the sync or dummy followers
 cwfb0p   fb0p  vssa  50f

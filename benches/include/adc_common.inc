@@ -5,6 +5,7 @@
 * 0.5 Ohm and 1 nH).
 
 .include $ROOT/cells/core.spice
+.include $ROOT/cells/prearray.spice
 .include $ROOT/cells/lizfa.spice
 .include $ROOT/benches/include/logic.inc
 .include $ROOT/benches/include/adc_stimulus.inc
