@@ -56,19 +56,13 @@ xdut     vinp vinn vrefh vrefl clk 0
 .options rshunt=1e8
 
 * From scratch the Newton solve of the top level fails, and ngspice then steps
-* gmin for some 400 iterations at every operating point. These hints on the
-* bias lines, the array outputs and the fold outputs let it converge directly.
-.nodeset v(nbias)=0.72 v(xdut.pbias)=0.65
-+ v(xdut.a0p)=1.45 v(xdut.a0n)=1.45 v(xdut.a1p)=1.45 v(xdut.a1n)=1.45 v(xdut.a2p)=1.45 v(xdut.a2n)=1.45
-+ v(xdut.a3p)=1.45 v(xdut.a3n)=1.45 v(xdut.a4p)=1.45 v(xdut.a4n)=1.45 v(xdut.a5p)=1.45 v(xdut.a5n)=1.45
-+ v(xdut.a6p)=1.45 v(xdut.a6n)=1.45 v(xdut.a7p)=1.45 v(xdut.a7n)=1.45 v(xdut.a8p)=1.45 v(xdut.a8n)=1.45
-+ v(xdut.a9p)=1.45 v(xdut.a9n)=1.45 v(xdut.a10p)=1.45 v(xdut.a10n)=1.45 v(xdut.a11p)=1.45 v(xdut.a11n)=1.45
-+ v(xdut.a12p)=1.45 v(xdut.a12n)=1.45 v(xdut.a13p)=1.45 v(xdut.a13n)=1.45 v(xdut.a14p)=1.45 v(xdut.a14n)=1.45
-+ v(xdut.a15p)=1.45 v(xdut.a15n)=1.45 v(xdut.a16p)=1.45 v(xdut.a16n)=1.45 v(xdut.a17p)=1.45 v(xdut.a17n)=1.45
-+ v(xdut.a18p)=1.45 v(xdut.a18n)=1.45 v(xdut.a19p)=1.45 v(xdut.a19n)=1.45 v(xdut.a20p)=1.45 v(xdut.a20n)=1.45
-+ v(xdut.a21p)=1.45 v(xdut.a21n)=1.45 v(xdut.a22p)=1.45 v(xdut.a22n)=1.45 v(xdut.a23p)=1.45 v(xdut.a23n)=1.45
-+ v(xdut.fb0p)=1.35 v(xdut.fb0n)=1.35 v(xdut.fb1p)=1.35 v(xdut.fb1n)=1.35
-+ v(xdut.fb2p)=1.35 v(xdut.fb2n)=1.35 v(xdut.fb3p)=1.35 v(xdut.fb3n)=1.35
+* gmin at every operating point. These hints on the bias lines and the fold
+* outputs let it converge directly. The array outputs get none, because the AC
+* runs hold the input all over the range and a hint for one level misleads
+* Newton at the others.
+.nodeset v(nbias)=0.72 v(xdut.pbias)=0.40
++ v(xdut.fb0p)=1.25 v(xdut.fb0n)=1.25 v(xdut.fb1p)=1.25 v(xdut.fb1n)=1.25
++ v(xdut.fb2p)=1.25 v(xdut.fb2n)=1.25 v(xdut.fb3p)=1.25 v(xdut.fb3n)=1.25
 
 .control
 option klu reltol=1e-4

@@ -36,15 +36,15 @@ xm6c  nbias  nbias  vssa  vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 
 xm6d  nbias  nbias  vssa  vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ============================================================================
-* PMOS source bias, 30 uA
+* PMOS source bias, 40 uA
 * ============================================================================
 * The sink copies a fold1 tail and the diode is half a fold1 source with the
 * same degeneration, so every source carries two tail units on all corners.
-xm7   pbias  nbias  nsrs  vssa  sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=6.96 pd=100.32 ps=100.32
-xrm7  nsrs   vssa   vssa  sky130_fd_pr__res_high_po w=2 l=13.3
-xm8   pbias  pbias  hbias vdda  sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xrm8a hbias  hmid   vssa  sky130_fd_pr__res_high_po w=2 l=15
-xrm8b hmid   vdda   vssa  sky130_fd_pr__res_high_po w=2 l=15
+xm7   pbias  nbias  nsrs  vssa  sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=9.28 pd=132.64 ps=132.64
+xrm7  nsrs   vssa   vssa  sky130_fd_pr__res_high_po w=2 l=10
+xm8   pbias  pbias  hbias vdda  sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.64 ps=66.64
+xrm8a hbias  hmid   vssa  sky130_fd_pr__res_high_po w=2 l=11.25
+xrm8b hmid   vdda   vssa  sky130_fd_pr__res_high_po w=2 l=11.25
 
 * ============================================================================
 * Start-up

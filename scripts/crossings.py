@@ -135,6 +135,19 @@ def fine_crossings(table):
     return inside, missing, ends
 
 
+def fine_slope(table):
+    """Smallest slope magnitude at an expected fine crossing in the range."""
+    lo, hi = RANGE
+    slopes = []
+    for n in range(FINE):
+        found = crossings(table["sweep"], table[f"fine{n}"])
+        expected = [n + FINE * m for m in range((hi - n) // FINE + 1)]
+        slopes += [abs(item[1]) for _, item in match(found, expected) if item is not None]
+    if not slopes:
+        raise InputError("no fine crossing in the range")
+    return min(slopes)
+
+
 def spacing(positions):
     if len(positions) < 2:
         raise InputError("fewer than two crossings in the range")
@@ -155,6 +168,7 @@ def dc_figures(path):
     figures["spacing_min_lsb"], figures["spacing_max_lsb"] = spacing(positions)
     figures["fine_crossings"] = len(positions)
     figures["fine_missing"] = missing
+    figures["fine_slope_mv"] = 1e3 * fine_slope(table)
 
     for name, expected in FOLDS.items():
         pairs = match(crossings(table["sweep"], table[name]), expected)

@@ -93,6 +93,7 @@ def test_ideal_folds():
     slope = 1e3 * 0.1 * math.sin(math.pi / 16) / 0.5
     assert figures["tdpa_slope_mv"] == pytest.approx(slope, rel=1e-3)
     assert figures["tdpb_swing_mv"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["fine_slope_mv"] == pytest.approx(slope, rel=1e-3)
     for k in range(4):
         assert figures[f"fb{k}_error_lsb"] == pytest.approx(0.0, abs=1e-3)
 
@@ -207,3 +208,20 @@ def test_rejection_over_a_span():
 def test_span_needs_every_crossing_in_it():
     assert run_span("psrr_middle_gap.txt", 24, 39)[0] != 0
     assert run("psrr", "psrr_middle.txt")[0] != 0
+
+
+def test_fine_slope_is_the_smallest_in_either_order(tmp_path):
+    lines = (CASES / "ideal_dc.txt").read_text().splitlines()
+    names = lines[0].split()
+    for halved in ("fine2", "fine6"):
+        column = names.index(halved)
+        rows = [lines[0]]
+        for line in lines[1:]:
+            words = line.split()
+            words[column] = repr(0.5 * float(words[column]))
+            rows.append(" ".join(words))
+        case = tmp_path / f"{halved}.txt"
+        case.write_text("\n".join(rows) + "\n")
+        table = crossings.read_table(case, [f"fine{n}" for n in range(8)])
+        slope = 0.1 * math.sin(math.pi / 16) / 0.5
+        assert crossings.fine_slope(table) == pytest.approx(0.5 * slope, rel=1e-3)
