@@ -26,7 +26,7 @@ xladder  vrefh vrefl
 + r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 r24
 + vssa refladder
 
-* est. wire: ladder taps to the folders and preamps
+* est. wire: ladder taps to the array and preamps
 cwr0     r0    vssa  40f
 cwr1     r1    vssa  40f
 cwr2     r2    vssa  40f

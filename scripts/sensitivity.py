@@ -181,19 +181,42 @@ def perturb(library, top, paths, kind, amount):
     return library
 
 
+def parameters(words):
+    return dict(word.split("=", 1) for word in words if "=" in word)
+
+
+def evaluate(text, scope):
+    """A number, or a brace expression over the parameters in scope."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1]
+    try:
+        return float(eval(text, {"__builtins__": {}}, scope))
+    except Exception:
+        raise InputError(f"cannot evaluate {text}") from None
+
+
 def device_sigma(library, top, path, kind):
-    """One-sigma mismatch of a device, in the unit of its perturbation."""
+    """One-sigma mismatch of a device, in the unit of its perturbation.
+
+    Parameters in w and l take the defaults of their subcircuit and the values
+    that its instance passes.
+    """
     chain = path.split(".")
     owner = top
+    passed = {}
     for instance in chain[:-1]:
         _, words = find_instance(library[owner], instance)
+        passed = parameters(words)
         owner = words[instance_model(words)]
+    scope = {}
+    for name, value in {**parameters(library[owner][0].split()), **passed}.items():
+        scope[name] = evaluate(value, scope)
     _, words = find_instance(library[owner], chain[-1])
-    values = dict(word.split("=", 1) for word in words if "=" in word)
-    try:
-        area = float(values["w"]) * float(values["l"])
-    except (KeyError, ValueError):
-        raise InputError(f"{path} has no numeric w and l") from None
+    values = parameters(words)
+    if "w" not in values or "l" not in values:
+        raise InputError(f"{path} has no w and l")
+    area = evaluate(values["w"], scope) * evaluate(values["l"], scope)
     if kind == "res":
         return RES_COEFFICIENT / 100 / math.sqrt(area)
     return VTH_COEFFICIENT[words[instance_model(words)]] * 1e-3 / math.sqrt(area)

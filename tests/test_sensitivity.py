@@ -27,7 +27,11 @@ xl1 b a vssa leaf
 .ends mid
 .subckt top a b vssa
 xmid a b vssa mid
+xsized a b vssa sized wide=6
 .ends top
+.subckt sized a b vssa wide=2 long=1.5
+xm2 a b a vssa sky130_fd_pr__nfet_01v8_lvt w={wide} l={long*2}
+.ends sized
 """
 
 
@@ -79,6 +83,11 @@ def test_wrong_device_kind_fails():
         sensitivity.perturb(library(), "top", "xmid.xl0.xm1", "res", 0.01)
     with pytest.raises(sensitivity.InputError):
         sensitivity.perturb(library(), "top", "xmid.xl9.xm1", "vth", 2e-3)
+
+
+def test_device_sigma_from_parameters():
+    sigma = sensitivity.device_sigma(library(), "top", "xsized.xm2", "vth")
+    assert sigma == pytest.approx(5.456e-3 / math.sqrt(18))
 
 
 def test_device_sigma_from_area():
