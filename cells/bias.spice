@@ -42,7 +42,7 @@ xm6d  nbias  nbias  vssa  vssa  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 
 * same degeneration, so every source carries two tail units on all corners.
 xm7   pbias  nbias  nsrs  vssa  sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 ad=9.28 as=9.28 pd=132.64 ps=132.64
 xrm7  nsrs   vssa   vssa  sky130_fd_pr__res_high_po w=2 l=10
-xm8   pbias  pbias  hbias vdda  sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.64 ps=66.64
+xm8   pbias  pbias  hbias vdda  sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32
 xrm8a hbias  hmid   vssa  sky130_fd_pr__res_high_po w=2 l=11.25
 xrm8b hmid   vdda   vssa  sky130_fd_pr__res_high_po w=2 l=11.25
 
