@@ -55,53 +55,53 @@ xendhi   vinp vinn r24 r0 ehip ehin nbias vdda vssa precell wrp=26 win=26
 * ============================================================================
 xavgp_elo      elop   a0p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
 xavgn_elo      elon   a0n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a0       a0p   a1p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a0       a0n   a1n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a1       a1p   a2p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a1       a1n   a2n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a2       a2p   a3p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a2       a2n   a3n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a3       a3p   a4p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a3       a3n   a4n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a4       a4p   a5p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a4       a4n   a5n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a5       a5p   a6p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a5       a5n   a6n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a6       a6p   a7p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a6       a6n   a7n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a7       a7p   a8p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a7       a7n   a8n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a8       a8p   a9p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a8       a8n   a9n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a9       a9p   a10p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a9       a9n   a10n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a10      a10p   a11p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a10      a10n   a11n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a11      a11p   a12p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a11      a11n   a12n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a12      a12p   a13p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a12      a12n   a13n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a13      a13p   a14p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a13      a13n   a14n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a14      a14p   a15p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a14      a14n   a15n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a15      a15p   a16p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a15      a15n   a16n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a16      a16p   a17p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a16      a16n   a17n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a17      a17p   a18p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a17      a17n   a18n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a18      a18p   a19p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a18      a18n   a19n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a19      a19p   a20p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a19      a19n   a20n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a20      a20p   a21p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a20      a20n   a21n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a21      a21p   a22p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a21      a21n   a22n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a22      a22p   a23p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a22      a22n   a23n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgp_a23      a23p   ehip    vssa sky130_fd_pr__res_high_po w=1.41 l=36
-xavgn_a23      a23n   ehin    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a0       a0p    a1p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a0       a0n    a1n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a1       a1p    a2p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a1       a1n    a2n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a2       a2p    a3p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a2       a2n    a3n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a3       a3p    a4p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a3       a3n    a4n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a4       a4p    a5p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a4       a4n    a5n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a5       a5p    a6p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a5       a5n    a6n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a6       a6p    a7p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a6       a6n    a7n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a7       a7p    a8p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a7       a7n    a8n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a8       a8p    a9p    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a8       a8n    a9n    vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a9       a9p    a10p   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a9       a9n    a10n   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a10      a10p   a11p   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a10      a10n   a11n   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a11      a11p   a12p   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a11      a11n   a12n   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a12      a12p   a13p   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a12      a12n   a13n   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a13      a13p   a14p   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a13      a13n   a14n   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a14      a14p   a15p   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a14      a14n   a15n   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a15      a15p   a16p   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a15      a15n   a16n   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a16      a16p   a17p   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a16      a16n   a17n   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a17      a17p   a18p   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a17      a17n   a18n   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a18      a18p   a19p   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a18      a18n   a19n   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a19      a19p   a20p   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a19      a19n   a20n   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a20      a20p   a21p   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a20      a20n   a21n   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a21      a21p   a22p   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a21      a21n   a22n   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a22      a22p   a23p   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a22      a22n   a23n   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgp_a23      a23p   ehip   vssa sky130_fd_pr__res_high_po w=1.41 l=36
+xavgn_a23      a23n   ehin   vssa sky130_fd_pr__res_high_po w=1.41 l=36
 
 .ends prearray

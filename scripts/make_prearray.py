@@ -51,7 +51,7 @@ def netlist():
     for left, right in zip(chain, chain[1:]):
         for side in "pn":
             name = f"xavg{side}_{left}"
-            lines.append(f"{name:<14} {left}{side:<3} {right}{side:<4} vssa {AVERAGE}")
+            lines.append(f"{name:<14} {left + side:<6} {right + side:<6} vssa {AVERAGE}")
     lines += ["", ".ends prearray", ""]
     return "\n".join(lines)
 

@@ -35,7 +35,8 @@ CORNERS = {
 STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
            "set ngbehavior=hsa"]
 
-# threshold mismatch in mV um, from combined/continuous/models_global.spice
+# threshold mismatch in mV um, from combined/continuous/models_global.spice;
+# the nfet_01v8 geometry factor (about 1.05 at these sizes) is left out
 VTH_COEFFICIENT = {
     "sky130_fd_pr__nfet_01v8": 3.356,
     "sky130_fd_pr__nfet_01v8_lvt": 5.456,
