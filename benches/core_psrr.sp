@@ -57,9 +57,10 @@ xdut     vinp vinn vrefh vrefl clk 0
 
 * From scratch the Newton solve of the top level fails, and ngspice then steps
 * gmin at every operating point. These hints on the bias lines and the fold
-* outputs let it converge directly. The array outputs get none, because the AC
-* runs hold the input all over the range and a hint for one level misleads
-* Newton at the others.
+* outputs let it converge directly at tt and slow, while at fast about one
+* point in five still falls back to the gmin steps. The array outputs get no
+* hint, because the AC runs hold the input all over the range and a hint for
+* one level misleads Newton at the others.
 .nodeset v(nbias)=0.72 v(xdut.pbias)=0.40
 + v(xdut.fb0p)=1.25 v(xdut.fb0n)=1.25 v(xdut.fb1p)=1.25 v(xdut.fb1n)=1.25
 + v(xdut.fb2p)=1.25 v(xdut.fb2n)=1.25 v(xdut.fb3p)=1.25 v(xdut.fb3n)=1.25
