@@ -31,10 +31,10 @@ xrn      outn   refn   tn     vssa  sky130_fd_pr__nfet_01v8_lvt w={wrn} l=1
 * and from there Newton fails at every operating point away from the ends of
 * the input range. These diodes conduct only beyond about 0.6 V of output,
 * some 15 LSB from the crossing, and hold both outputs off the rail.
-xclampp  outp   outp   outn   vssa  sky130_fd_pr__nfet_01v8 w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xclampn  outn   outn   outp   vssa  sky130_fd_pr__nfet_01v8 w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclampp  outp   outp   outn   vssa  sky130_fd_pr__nfet_01v8 w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampn  outn   outn   outp   vssa  sky130_fd_pr__nfet_01v8 w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ============================================================================
 * Tails, two unit sinks each
