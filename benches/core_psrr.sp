@@ -4,6 +4,7 @@ LIZFA folder core supply rejection at 33 MHz
 * ----------------------------------------------------------------------------
 
 .include $ROOT/cells/core.spice
+.include $ROOT/cells/prearray.spice
 .include $ROOT/cells/lizfa.spice
 
 * ============================================================================
@@ -55,12 +56,14 @@ xdut     vinp vinn vrefh vrefl clk 0
 .options rshunt=1e8
 
 * From scratch the Newton solve of the top level fails, and ngspice then steps
-* gmin for some 400 iterations at every operating point. These hints on the
-* bias line and the fold outputs let it converge in about 35. Where they miss,
-* ngspice falls back to the gmin steps.
-.nodeset v(nbias)=0.72
-+ v(xdut.f0p)=1.13 v(xdut.f0n)=1.13 v(xdut.f1p)=1.13 v(xdut.f1n)=1.13
-+ v(xdut.f2p)=1.13 v(xdut.f2n)=1.13 v(xdut.f3p)=1.13 v(xdut.f3n)=1.13
+* gmin at every operating point. These hints on the bias lines and the fold
+* outputs let it converge directly at tt and slow, while at fast about one
+* point in five still falls back to the gmin steps. The array outputs get no
+* hint, because the AC runs hold the input all over the range and a hint for
+* one level misleads Newton at the others.
+.nodeset v(nbias)=0.72 v(xdut.pbias)=0.40
++ v(xdut.fb0p)=1.25 v(xdut.fb0n)=1.25 v(xdut.fb1p)=1.25 v(xdut.fb1n)=1.25
++ v(xdut.fb2p)=1.25 v(xdut.fb2n)=1.25 v(xdut.fb3p)=1.25 v(xdut.fb3n)=1.25
 
 .control
 option klu reltol=1e-4
