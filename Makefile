@@ -8,7 +8,7 @@ PYTHON   ?= python3
 LOGIC_SOURCES = rtl/lizfa_logic.sv rtl/lizfa_cosim.sv
 LOGIC_IMAGE   = build/logic/lizfa_cosim.vvp
 
-.PHONY: all logic layout layout_png python stimulus adc ramp test clean
+.PHONY: all logic layout layout_png python stimulus prearray adc ramp sensitivity test clean
 
 all: logic layout
 
@@ -65,6 +65,20 @@ stimulus:
 
 adc: logic python
 	signoff sim signoff/lizfa.toml adc --corner tt
+
+# ============================================================================
+# Generated netlists
+# ============================================================================
+
+prearray:
+	$(PYTHON) scripts/make_prearray.py cells/prearray.spice
+
+# ============================================================================
+# Front-end sensitivity, one device perturbed at a time
+# ============================================================================
+
+sensitivity: python
+	$(PYTHON) scripts/sensitivity.py --corner tt,slow --out build/sensitivity
 
 # ============================================================================
 # 2 LSB/ns ramp through the coarse thresholds at slow
