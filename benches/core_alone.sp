@@ -9,13 +9,14 @@ LIZFA drawn folder core alone on a slow input ramp
 * ============================================================================
 * Folds from the front end
 * ============================================================================
-* Block k crosses zero at x = 4k - 16 + 16m, m = 0..5. The fold common mode
-* is looked up by corner supply, because the corners differ in supply alone
-* within this deck.
-.param fold_peak   = 0.140
+* Block k crosses zero at x = 4k - 16 + 16m, m = 0..5. Amplitude and common
+* mode are those of fold1 in core_dc at each corner, looked up by supply
+* because the corners differ in supply alone within this deck. The source is
+* fold1's 8.1 kohm load.
+.param fold_peak   = {vdd < 1.75 ? 0.1385 : (vdd > 1.85 ? 0.185 : 0.154)}
+.param fold_cm     = {vdd < 1.75 ? 1.24 : (vdd > 1.85 ? 1.23 : 1.27)}
 .param fold_edge   = 5.0
-.param fold_source = 4.5k
-.param fold_cm     = {vdd < 1.75 ? 1.20 : (vdd > 1.85 ? 1.40 : 1.30)}
+.param fold_source = 8.1k
 
 * One alternating sum of tanh steps per block, less the centring unit. Each
 * gate swings fold_peak either side of fold_cm, so the differential fold
@@ -31,7 +32,7 @@ vsupply  supply  0       dc {vdd}
 rsupply  supply  vlead   0.5
 lsupply  vlead   vdda    1n
 
-xbias    nbias   vdda    0       bias
+xbias    nbias   pbias   vdda    0       bias
 
 * ============================================================================
 * Input position
