@@ -143,6 +143,102 @@ Ring resistors on global ground
    interp tied its resistor bodies to node 0, which no port of the drawn core
    can match. It has its own vssa pin.
 
+Revised front end
+-----------------
+
+The notes above up to the ring resistors concern the first front end, whose
+fold1 cells took the input directly. The notes below concern the averaged
+preamplifier array, fold1 of single pairs and the faster stages after the
+TDP.
+
+Sinusoidal folds
+   The first fold1 of single pairs (5 um / 2 um pairs, 24 uA tails, 10 kOhm
+   loads) spread each transition over about 12 LSB a side, so the folds were
+   near sine waves of 89 mV a gate, the TDP swing was 12 to 16 mV and the
+   gaps ran from 0.31 to 1.64 LSB. Pairs of 10 um / 1 um, 40 uA tails and
+   8.1 kOhm loads give transitions of 4.6 to 5.6 LSB a side and 138 to
+   185 mV a gate.
+
+Array end cells 0.21 LSB off
+   Plain copies of the array's end cells left cell 3 0.21 LSB off. Each end
+   now has an extra cell with doubled devices that crosses about 4 LSB
+   beyond the range, and cells 3 and 4 land within 0.05 LSB. The remaining
+   0.27 LSB at x = 0 comes from the benches' 20 Ohm reference sources, which
+   compress the ladder.
+
+pbias in triode at slow
+   The PMOS sources needed 1.4 V of gate drive at ss and 0 C, which left the
+   pbias sink in triode at 0.16 V. The sources now have W/L = 64 and pbias
+   sits at 0.33 V at slow.
+
+Fold node at 66.6 MHz at slow
+   11 kOhm loads at 30 uA, and multi-finger devices with single-finger
+   perimeters, held the fold node to 66.6 MHz. 8.1 kOhm at 40 uA with the
+   right perimeters gives 89.6 MHz, still 0.4 MHz short of the 90 MHz aimed
+   at.
+
+Operating points stepping gmin
+   A fully steered array cell leaves one output near vdda with every device
+   on it off, and Newton failed at every input level inside the range, so
+   core_psrr passed its limit. Anti-parallel nfet_01v8 clamps across each
+   cell's outputs, which conduct only far from the cell's crossing, let tt
+   converge directly. Nodesets on the array outputs from the x = -20 state
+   helped core_dc's single operating point but made every AC level of
+   core_psrr step gmin again, so core_psrr keeps only the bias and fold
+   nodesets.
+
+Post-TDP amplifier outside the window
+   With an 8 um / 1 um pair and a 4.2 kOhm tail the fine taps sat 118 to
+   160 mV above the sync comparator's inputs (0.883 V at fast, above the
+   window) and the fine slope at fast was 18.3 mV/LSB. A 12 um / 0.5 um pair
+   and a 3.0 kOhm tail bring the fine taps within 38 mV of the sync path and
+   36 mV/LSB at fast with folds from the bench.
+
+False TDP drain pole
+   The ratio of the drain to the fold response gave 2.8 GHz at slow, because
+   a pair away from its crossing passes its gate signal through its
+   capacitances. path_ac reads each node's pole from a probe-current
+   impedance instead.
+
+Shared clock driver
+   With one inverter driving both RC delay branches, shortening a resistor
+   from 57 to 48 um moved the delay by 0.08 ns. clks and clkf each have their
+   own driver.
+
+Staircase read one code high
+   With the fine clock delayed, levels that changed 1.5 ns after the edge
+   reached the ring before clkf sampled, and adc at tt read 14 of 20 levels
+   one code high. Levels now change 5 ns after the edge.
+
+Drawn core
+----------
+
+Ring links failing Magic's rules
+   The generator draws a 0.50 um res_high_po with a 0.34 um body, which fails
+   Magic's poly.1a rule while the KLayout deck passes it. The links are
+   0.52 um in the schematic and the layout.
+
+Magic errors passing the build
+   On a Tcl error Magic exits 0 and waits at its prompt. make layout deletes
+   the old GDS first, closes Magic's input and fails when no GDS is written.
+
+Unequal wiring on the TDP halves
+   With every jumper at the channel end and every column on the left, the
+   TDP A drains carried 50 fF against 28 fF on TDP B. Local jumpers and
+   columns on the nearer side bring them to 26 and 21 fF.
+
+Ring gaps with sharp bench folds
+   core_alone with tanh fold steps of 2.5 LSB half-width left the odd taps
+   0.3 LSB off, because the ring's 0.293, 0.207 split assumes sine-like TDP
+   outputs. The bench uses fold1's measured transitions (5 LSB) and
+   amplitude, and gives 0.02 to 0.03 LSB without mismatch.
+
+RD and RT matching
+   In core_alone at tt a 1 % change of one RD moved the worst gap by
+   0.18 LSB and of one RT by 0.16 LSB, against 0.01 to 0.04 LSB for 2 mV at a
+   TDP, amplifier or follower gate. RD and RT are each drawn as interleaved
+   segments with dummies.
+
 3. Converter
 ============
 
