@@ -24,7 +24,7 @@ lsupply  sl      vdda   1n
 xdamp    vdda    dm     0      sky130_fd_pr__res_high_po w=40 l=0.5
 xdecap   dm      0      sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 vlogic   logic   0      {vddd}
-xbias    nbias   vdda   0      bias
+xbias    nbias   pbias  vdda   0      bias
 
 * ============================================================================
 * Inputs
