@@ -4,6 +4,7 @@ LIZFA path group delays and node poles at a held input
 * ----------------------------------------------------------------------------
 
 .include $ROOT/cells/core.spice
+.include $ROOT/cells/prearray.spice
 .include $ROOT/cells/lizfa.spice
 
 * ============================================================================
