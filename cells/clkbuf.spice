@@ -21,39 +21,58 @@ cwc   clkc   vssa   60f
 * ============================================================================
 * Delay stages
 * ============================================================================
-* The sync and fine clocks are delayed by res_high_po into MIM capacitors.
-* The analog paths lag by resistor-loaded poles, so the delays use the same
-* resistor. Retune xrs and xrf whenever a path lag changes.
+* The sync and fine clocks are delayed by res_high_po into nfet_01v8 gate
+* capacitors. A MIM capacitor, which moves with the resistor over corners,
+* spread the delay by +27 and -20 percent against the paths' +9 and -5 percent.
+* Each delay is split into two sections so that every section settles within
+* the 5 ns half period at slow. Retune xrs and xrf when a path lag changes.
+*
+* Delays from clkc at rising edges, against the paths' lags at 62 MHz:
+*   clks  2.31 / 2.78 / 2.07 ns   (sync lag  2.42 / 2.55 / 2.30 ns)
+*   clkf  3.03 / 3.51 / 2.81 ns   (fine lag  3.10 / 3.38 / 3.02 ns)
+* at tt / slow / fast.
 
 * sync delay
 xdsp  dlys   early  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdsn  dlys   early  vssa  vssa  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrs   dlys   rcs    vssa  sky130_fd_pr__res_high_po w=1.41 l=50
-xcs   rcs    vssa   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xs1p  sb     rcs    vdda  vdda  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1n  sb     rcs    vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrs   dlys   rcs    vssa  sky130_fd_pr__res_high_po w=1.41 l=29
+xcs   vssa   rcs    vssa  vssa  sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs1p  sb     rcs    vdda  vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1n  sb     rcs    vssa  vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrs2  sb     rcs2   vssa  sky130_fd_pr__res_high_po w=1.41 l=29
+xcs2  vssa   rcs2   vssa  vssa  sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xs3p  sc     rcs2   vdda  vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3n  sc     rcs2   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4p  sd     sc     vdda  vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4n  sd     sc     vssa  vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fine delay
 xdfp  dlyf   early  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdfn  dlyf   early  vssa  vssa  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrf   dlyf   rcf    vssa  sky130_fd_pr__res_high_po w=1.41 l=53
-xcf   rcf    vssa   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xf1p  fb     rcf    vdda  vdda  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xf1n  fb     rcf    vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf   dlyf   rcf    vssa  sky130_fd_pr__res_high_po w=1.41 l=46
+xcf   vssa   rcf    vssa  vssa  sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xf1p  fb     rcf    vdda  vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf1n  fb     rcf    vssa  vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrf2  fb     rcf2   vssa  sky130_fd_pr__res_high_po w=1.41 l=46
+xcf2  vssa   rcf2   vssa  vssa  sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xf3p  fc     rcf2   vdda  vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf3n  fc     rcf2   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf4p  fd     fc     vdda  vdda  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf4n  fd     fc     vssa  vssa  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ============================================================================
 * Sync clock, one comparator
 * ============================================================================
-xs2p  clks   sb     vdda  vdda  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2n  clks   sb     vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2p  clks   sd     vdda  vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2n  clks   sd     vssa  vssa  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * est. wire: clks to the sync comparator
 cws   clks   vssa   20f
 
 * ============================================================================
 * Fine clock, eight comparators
 * ============================================================================
-xf2p  clkf   fb     vdda  vdda  sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf2n  clkf   fb     vssa  vssa  sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xf2p  clkf   fd     vdda  vdda  sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xf2n  clkf   fd     vssa  vssa  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * est. wire: clkf to eight comparators
 cwf   clkf   vssa   100f
 
