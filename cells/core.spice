@@ -20,11 +20,13 @@ xtdpb    fb1p fb1n fb3p fb3n dbp dbn vdda vssa tdp
 xampa    dap dan oap oan vdda vssa amp
 xampb    dbp dbn obp obn vdda vssa amp
 
-* 160 uA each, to drive the ring
-xfap     oap ap nbias vdda vssa follower units=16
-xfan     oan an nbias vdda vssa follower units=16
-xfbp     obp bp nbias vdda vssa follower units=16
-xfbn     obn bn nbias vdda vssa follower units=16
+* 160 uA each, to drive the ring. Fingers of 3 um run dense enough that the
+* gate-source voltage rises with temperature, which holds the fine common mode
+* down at fast with the coarse and sync ones.
+xfap     oap ap nbias vdda vssa follower units=16 width=3
+xfan     oan an nbias vdda vssa follower units=16 width=3
+xfbp     obp bp nbias vdda vssa follower units=16 width=3
+xfbn     obn bn nbias vdda vssa follower units=16 width=3
 
 * ============================================================================
 * Interpolation ring

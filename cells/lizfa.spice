@@ -148,15 +148,16 @@ cwfb3n   fb3n  vssa  50f
 * Sync followers and dummy loads
 * ============================================================================
 * FB0, FB1 and FB3 carry the same follower load as FB2, so supply ripple
-* reaches all four folds alike.
-xfdum0p   fb0p  dum0p  nbias vdda vssa follower units=2
-xfdum0n   fb0n  dum0n  nbias vdda vssa follower units=2
-xfdum1p   fb1p  dum1p  nbias vdda vssa follower units=2
-xfdum1n   fb1n  dum1n  nbias vdda vssa follower units=2
-xfsyncp   fb2p  syncp  nbias vdda vssa follower units=2
-xfsyncn   fb2n  syncn  nbias vdda vssa follower units=2
-xfdum3p   fb3p  dum3p  nbias vdda vssa follower units=2
-xfdum3n   fb3n  dum3n  nbias vdda vssa follower units=2
+* reaches all four folds alike. Fingers of 1.5 um drop the sync common mode
+* by about 100 mV to the fine one.
+xfdum0p   fb0p  dum0p  nbias vdda vssa follower units=2 width=1.5
+xfdum0n   fb0n  dum0n  nbias vdda vssa follower units=2 width=1.5
+xfdum1p   fb1p  dum1p  nbias vdda vssa follower units=2 width=1.5
+xfdum1n   fb1n  dum1n  nbias vdda vssa follower units=2 width=1.5
+xfsyncp   fb2p  syncp  nbias vdda vssa follower units=2 width=1.5
+xfsyncn   fb2n  syncn  nbias vdda vssa follower units=2 width=1.5
+xfdum3p   fb3p  dum3p  nbias vdda vssa follower units=2 width=1.5
+xfdum3n   fb3n  dum3n  nbias vdda vssa follower units=2 width=1.5
 * est. wire: sync route and its copies on the dummies
 cwdum0p   dum0p  vssa  30f
 cwdum0n   dum0n  vssa  30f
@@ -201,16 +202,17 @@ xpre10   vinp vinn r16 r8 p10p p10n nbias vdda vssa preamp
 xpre12   vinp vinn r3 r20 p12p p12n nbias vdda vssa preamp
 xpre13   vinp vinn r20 r3 p13p p13n nbias vdda vssa preamp
 
-xfpre8p   p8p   q8p   nbias vdda vssa follower units=2
-xfpre8n   p8n   q8n   nbias vdda vssa follower units=2
-xfpre9p   p9p   q9p   nbias vdda vssa follower units=2
-xfpre9n   p9n   q9n   nbias vdda vssa follower units=2
-xfpre10p  p10p  q10p  nbias vdda vssa follower units=2
-xfpre10n  p10n  q10n  nbias vdda vssa follower units=2
-xfpre12p  p12p  q12p  nbias vdda vssa follower units=2
-xfpre12n  p12n  q12n  nbias vdda vssa follower units=2
-xfpre13p  p13p  q13p  nbias vdda vssa follower units=2
-xfpre13n  p13n  q13n  nbias vdda vssa follower units=2
+* 2 um fingers set the coarse and range common modes near the fine one
+xfpre8p   p8p   q8p   nbias vdda vssa follower units=2 width=2
+xfpre8n   p8n   q8n   nbias vdda vssa follower units=2 width=2
+xfpre9p   p9p   q9p   nbias vdda vssa follower units=2 width=2
+xfpre9n   p9n   q9n   nbias vdda vssa follower units=2 width=2
+xfpre10p  p10p  q10p  nbias vdda vssa follower units=2 width=2
+xfpre10n  p10n  q10n  nbias vdda vssa follower units=2 width=2
+xfpre12p  p12p  q12p  nbias vdda vssa follower units=2 width=2
+xfpre12n  p12n  q12n  nbias vdda vssa follower units=2 width=2
+xfpre13p  p13p  q13p  nbias vdda vssa follower units=2 width=2
+xfpre13n  p13n  q13n  nbias vdda vssa follower units=2 width=2
 * est. wire: preamp followers to their comparators
 cwq8p     q8p   vssa  30f
 cwq8n     q8n   vssa  30f

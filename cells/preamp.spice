@@ -4,9 +4,11 @@
 
 .subckt preamp vinp vinn refp refn outp outn nbias vdda vssa
 
-* loads, 27.5 kohm for a 1.25 V output common mode
-xloadp   outp   vdda   vssa   sky130_fd_pr__res_high_po w=0.35 l=26.7
-xloadn   outn   vdda   vssa   sky130_fd_pr__res_high_po w=0.35 l=26.7
+* loads, 22.6 kohm for a 1.28 V output common mode
+* The smaller drop also swings less over corners, which keeps the coarse and
+* range common modes with the fine ones at fast.
+xloadp   outp   vdda   vssa   sky130_fd_pr__res_high_po w=0.35 l=24.7
+xloadn   outn   vdda   vssa   sky130_fd_pr__res_high_po w=0.35 l=24.7
 
 * swing limit
 * A fully steered cell would pull one output down by 1.1 V and take its

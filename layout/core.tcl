@@ -24,10 +24,10 @@ set amp_units        2
 set amp_load_w       1.41
 set amp_load_l       24.6
 set amp_tail_w       1.41
-set amp_tail_l       13.4
+set amp_tail_l       10.8
 
 set follower_units   16
-set follower_unit_w  6.0
+set follower_unit_w  3.0
 set follower_l       0.5
 set sink_unit_w      4.0
 set sink_l           1.0
