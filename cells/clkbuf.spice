@@ -74,7 +74,7 @@ cws   clks   vssa   20f
 * ============================================================================
 * Fine clock, eight comparators
 * ============================================================================
-* 12/6 um keeps the edge at the comparators as sharp as clkc's
+* 12/6 um for eight comparators and the 100 fF route
 xf2p  clkf   fd     vdda  vdda  sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xf2n  clkf   fd     vssa  vssa  sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * est. wire: clkf to eight comparators
