@@ -22,7 +22,9 @@ VOTES           = 7
 SEARCH_INPUT_V  = 0.100      # across the outer inputs while cal = 1
 STEP_TIME_NS    = 5.2        # trim and cal change just after a rising edge
 
-NOMINAL_CM_V    = {"tt": 0.60, "slow": 0.48, "fast": 0.75}
+# Centres of the fourteen comparator input common modes as the converter
+# benches measure them. The shifts below span every comparator's own.
+NOMINAL_CM_V    = {"tt": 0.54, "slow": 0.49, "fast": 0.525}
 
 # At reltol = 1e-4 alone the decisions still scattered by several mV from one
 # clock to the next (a search ended two codes off at tt, up to four at slow
