@@ -67,6 +67,21 @@ Uneven trim step across the sign change
    4.05 to 4.16 mV at fast and 2.66 to 2.78 mV at slow, with trim ranges of
    at least 60.3 and 39.5 mV and residuals of at most 2.02 and 1.45 mV.
 
+Trim step above 5 mV at the lowest fast common mode
+   With the comparators' common modes at 0.47 to 0.56 V the trim bench's fast
+   common modes moved to 0.475 to 0.575 V, where the PMOS pair's overdrive and
+   so the step are larger. Without mismatch the mean step at fast is 4.52 to
+   4.64 mV, and at 0.475 V the local steps were 4.58, 5.20, 4.58 and 4.61 mV
+   from code -2 to 2, 4.48 mV from 3 to 4 and 4.83 mV from 7 to 8. The larger
+   bits weigh more than binary (bit 1's minimum switch adds relatively more
+   junction capacitance to its off half), and the sign change collects the
+   shortfall of the four lower bits. A fixed 1 um x 1 um MIM on da and db
+   brought the worst step to 4.95 mV and a 1.5 um square one to 4.73 mV, but
+   either would cut the slow trim range (40.8 mV without mismatch, 39.5 mV
+   at worst over ten samples at the earlier common modes) by 4 to 9 %, close
+   to the 36 mV limit, and neither was run under mismatch. The cell keeps no
+   fixed load, and the local step at fast stays open.
+
 Mixed votes at one search step
    With the 20 ps step limit, 3 of 450 search steps at fast (30 samples of
    the earlier trim) voted a mixed pattern, one of them 1010101. Eight
@@ -209,6 +224,28 @@ Staircase read one code high
    With the fine clock delayed, levels that changed 1.5 ns after the edge
    reached the ring before clkf sampled, and adc at tt read 14 of 20 levels
    one code high. Levels now change 5 ns after the edge.
+
+Path benches missing the array
+   path_ac did not include cells/prearray.spice and could not load the merged
+   top level. It does now.
+
+Clock delays drifting with the resistor
+   A res_high_po into a MIM capacitor drifted with the resistor over corners
+   (+27 % and -20 % against the paths' +9 % and -5 %), so the old clkbuf
+   landed up to 1.3 ns early at fast, and one section long enough for 3 ns
+   did not settle within the half period at slow. Each delay is now two
+   sections of res_high_po into an nfet_01v8 gate, which spread by +18 % and
+   -9 %. At 62 MHz clks lands within 0.23 ns of the sync lag and clkf within
+   0.22 ns of the fine lag at every corner.
+
+Comparator common modes 150 mV apart
+   The amplifier's resistor tail made the fine common mode rise about 30 mV
+   at fast while the coarse one, set by nbias-fed drops, fell 35 mV, so no
+   level shift alone put all fourteen inside 50 mV. The amplifier's load to
+   tail ratio was raised (tail 2.45 kOhm), the followers use narrower fingers
+   whose gate-source voltage rises with temperature, and the preamp loads
+   are 22.6 kOhm. The spread is 35 mV at tt and 37 mV at fast in the
+   converter, and about 40 mV at slow from an operating point.
 
 Drawn core
 ----------
