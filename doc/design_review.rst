@@ -173,21 +173,23 @@ open stand in signoff/pending.
        to 4.6 LSB, because the fold1 pairs see half of (vd - vr).
      - blocking
      - Averaged preamplifier array ahead of fold1 cells of single pairs.
-     - Open: the revised front end is not built (crossing_spacing rows).
+     - core_dc, ten samples at every corner on the extracted core in CI
+       (0.74 to 1.28 LSB over the 30 samples).
    * - F3
      - At fast the weak-inversion folds collapse (19 of 23 levels wrong with
        ripple, 24.3 dB rejection).
      - blocking
      - Folds set by the array gain, full end cells.
-     - Open with F2. core_dc, core_psrr and adc_ripple run at fast in CI.
+     - core_dc, core_psrr and adc_ripple at fast in CI (gaps 0.94 to
+       1.03 LSB without mismatch, 0 of 23 levels wrong with ripple).
    * - F4
      - The fine path lags by 4.8 to 6.1 ns with poles at 28 to 36 MHz, while
        all comparators sample on one edge.
      - blocking
      - Fine-path poles raised, clkc, clks and clkf staggered by the path
        delays.
-     - Open: the path bench, the staggered clocks and the ramp run are not
-       built (clock_skew).
+     - path_ac at every corner in CI; clkbuf delays within 0.23 ns of the
+       path lags (doc/design_notes.rst); make ramp. model_sndr is open.
    * - F5
      - The core benches swept x with DC sweeps, which time out under
        signoff's compatibility mode.
@@ -206,7 +208,7 @@ open stand in signoff/pending.
      - interp tied its resistor bodies to global ground.
      - major
      - interp has its own vssa pin.
-     - Netlist of core. LVS comes with the drawn core (core_layout, open).
+     - LVS of the drawn core in signoff/core.toml.
    * - F8
      - The test command failed on a fresh clone without pytest.
      - major
@@ -224,17 +226,18 @@ open stand in signoff/pending.
      - major
      - 20 ps step limit in the trim search's transients at every corner,
        since a tt search also ended two codes off without it.
-     - comparator_trim, 30 samples at every corner in CI. The local step at
-       fast and the alternating votes are open (trim_step_fast in
-       signoff/pending).
+     - comparator_trim, 30 samples at every corner in CI. Offset-binary
+       trim steering and the mixed votes are in doc/design_notes.rst. The
+       local step at the lowest fast common mode (5.20 mV) is open
+       (trim_step_fast in signoff/pending).
 
 4. Review of the revised plan
 =============================
 
 The revised plan (averaged array, fold1 of single pairs, bandwidth budget
 and staggered clocks) was reviewed and checked by rough builds that were not
-kept. None of these fixes is built yet, so every row below is open and
-stands in signoff/pending under the front end, clocking and model items.
+kept. The following table gives what covers each fix in the built design.
+Rows still open stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -249,22 +252,24 @@ stands in signoff/pending under the front end, clocking and model items.
      - Four 13 um2 lvt devices give 3.0 mV per array cell, not 2.1 mV.
      - blocking
      - Averaging of 3 or more, budgeted from 3.0 mV.
-     - Open: array sensitivity runs, core_dc samples.
+     - make sensitivity at tt and slow (0.022 and 0.024 LSB against
+       0.02); core_dc samples in CI.
    * - P2
      - fold1 loads carrying 3.5 units move every zero by 28 d LSB.
      - blocking
      - PMOS sources carry the DC, loads one to two units.
-     - Open: fold1 load and source sensitivity runs, core_dc samples.
+     - make sensitivity (loads 0.011 LSB, tails and sources 0.041 and
+       0.045 LSB); core_dc samples in CI.
    * - P3
      - A gain of 4 and a 300 MHz pole cannot both hold in an array cell.
      - blocking
      - Pole targets from the SNDR row.
-     - Open: path AC bench, model_sndr.
+     - path_ac in CI. model_sndr is open.
    * - P4
      - 40 um TDP pairs load the fold node to 96 MHz and 73 mV a gate.
      - major
      - TDP pairs of about 10 um by 1 um.
-     - Open: path AC bench, core_dc fold amplitude.
+     - path_ac in CI; fold amplitude 138 to 185 mV a gate in core_dc.
    * - P5
      - The plan's CPU figures exceed 30 minutes of CI on 8 cores.
      - minor
@@ -274,30 +279,35 @@ stands in signoff/pending under the front end, clocking and model items.
      - A bias mirror in each fold1 block shifts the fold common modes.
      - blocking
      - One shared pbias for every block's PMOS sources.
-     - Open: core_dc samples, block common-mode sensitivity run.
+     - make sensitivity (0.015 and 0.017 LSB against 0.03); core_dc
+       samples in CI.
    * - P7
      - The array's end cells lose their crossings.
      - major
      - Dummy cells or a termination at both ends.
-     - Open: core_dc nominal at every corner.
+     - core_dc nominal at every corner, gaps at both range ends.
    * - P8
      - The post-TDP amplifier holds the fine path at 57 MHz at slow.
      - major
      - Fold nodes at 90 MHz, stages after the TDP at 150 MHz or more.
-     - Open: path AC bench, model_sndr.
+     - path_ac in CI. Open at slow: the fold node reaches 89.6 MHz and the
+       TDP drains 118 MHz (fine_path_bandwidth in signoff/pending).
    * - P9
      - The half-period encoder path misses setup by 1.77 ns at slow.
      - major
      - A whole period for the encoder, latency of four clocks.
-     - Open: flow slack, logic latency tests.
+     - Capture on the rising edge, latency of four clocks, in the logic
+       tests. Flow slack is open.
    * - P10
      - The post-TDP amplifier's output common mode sits 70 to 140 mV below
        the sync comparator's.
      - major
      - res_high_po tail in the post-TDP amplifier.
-     - Open: adc input common modes at every corner.
+     - adc and adc_ripple print every comparator's input common mode
+       (spread 35 mV at tt, 37 mV at fast).
    * - P11
      - Only 18.6 mV per LSB at the fine comparator inputs at fast.
      - minor
      - At least 25 mV per LSB, fast sets the TDP bias.
-     - Open: core_dc fine slope at every corner, model_fit.
+     - core_dc prints fine_slope_mv at every corner and sample (at least
+       49 mV per LSB). model_fit is open.
