@@ -5,7 +5,7 @@ LIZFA folder core supply rejection at 33 MHz
 
 .include $ROOT/cells/core.spice
 .include $ROOT/cells/prearray.spice
-.include $ROOT/cells/lizfa.spice
+.include $ROOT/benches/include/lizfa_input.inc
 
 * ============================================================================
 * Supplies and references
@@ -41,18 +41,21 @@ rclock   clock   clk     50
 * ============================================================================
 * Converter, calibration off and trims at zero
 * ============================================================================
+* The top is lizfa with each comparator cut after its input pair and reset
+* switches (make_psrr_top.py). With the clock low the StrongARM latch and the
+* SR latch are bistable, and every operating point then stepped gmin at fast
+* and could land on either state. The cut leaves the ring its whole load.
 xdut     vinp vinn vrefh vrefl clk 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13
-+ nbias vdda 0 lizfa
++ nbias vdda 0 lizfa_input
 
 * ============================================================================
 * Operating point
 * ============================================================================
 * With the clock low the comparator tail and trim nodes float, their switches
 * off. A shunt of 100 Mohm on every node gives them a DC path and draws
-* nothing that the figures can see. The output latches settle on their
-* balance point, which loads no ring tap.
+* nothing that the figures can see.
 .options rshunt=1e8
 
 * From scratch the Newton solve of the top level fails, and ngspice then steps
