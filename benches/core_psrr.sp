@@ -41,10 +41,13 @@ rclock   clock   clk     50
 * ============================================================================
 * Converter, calibration off and trims at zero
 * ============================================================================
-* The top is lizfa with each comparator cut after its input pair and reset
-* switches (make_psrr_top.py). With the clock low the StrongARM latch and the
-* SR latch are bistable, and every operating point then stepped gmin at fast
-* and could land on either state. The cut leaves the ring its whole load.
+* The top is lizfa with each comparator cut after its input pair, reset and
+* trim switches (make_psrr_top.py writes it). With the clock low the latches
+* of the full comparator are bistable. Newton then failed at
+* fast even in mid-range, and the operating point landed on the balance
+* point or on either state depending on the path, which moved the ring's
+* common mode by 0.4 mV. At tt the cut moved no crossing by more than
+* 0.0001 LSB and psrr_db by 0.006 dB.
 xdut     vinp vinn vrefh vrefl clk 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13
@@ -60,10 +63,10 @@ xdut     vinp vinn vrefh vrefl clk 0
 
 * From scratch the Newton solve of the top level fails, and ngspice then steps
 * gmin at every operating point. These hints on the bias lines and the fold
-* outputs let it converge directly at tt and slow, while at fast about one
-* point in five still falls back to the gmin steps. The array outputs get no
-* hint, because the AC runs hold the input all over the range and a hint for
-* one level misleads Newton at the others.
+* outputs let it converge directly at tt and slow. At fast the points within
+* about 5 LSB of either end of the range still fall back to the gmin steps,
+* where most array cells are steered hard. The array outputs get no hint,
+* because a hint that is exact for one level misleads Newton at the others.
 .nodeset v(nbias)=0.72 v(xdut.pbias)=0.40
 + v(xdut.fb0p)=1.25 v(xdut.fb0n)=1.25 v(xdut.fb1p)=1.25 v(xdut.fb1n)=1.25
 + v(xdut.fb2p)=1.25 v(xdut.fb2n)=1.25 v(xdut.fb3p)=1.25 v(xdut.fb3n)=1.25
