@@ -43,11 +43,11 @@ rclock   clock   clk     50
 * ============================================================================
 * The top is lizfa with each comparator cut after its input pair, reset and
 * trim switches (make_psrr_top.py writes it). With the clock low the latches
-* of the full comparator are bistable. Newton then failed at
-* fast even in mid-range, and the operating point landed on the balance
-* point or on either state depending on the path, which moved the ring's
-* common mode by 0.4 mV. At tt the cut moved no crossing by more than
-* 0.0001 LSB and psrr_db by 0.006 dB.
+* of the full comparator are bistable. Newton then failed at fast even in
+* mid-range, and the operating point landed on the balance point or on either
+* state depending on the path, which moved the ring's common mode by 0.4 mV.
+* At tt the cut moved no crossing by more than 0.0001 LSB and psrr_db by
+* 0.006 dB.
 xdut     vinp vinn vrefh vrefl clk 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13
