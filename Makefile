@@ -8,7 +8,7 @@ PYTHON   ?= python3
 LOGIC_SOURCES = rtl/lizfa_logic.sv rtl/lizfa_cosim.sv
 LOGIC_IMAGE   = build/logic/lizfa_cosim.vvp
 
-.PHONY: all logic layout layout_png python stimulus prearray adc ramp sensitivity test clean
+.PHONY: all logic layout layout_png python stimulus prearray psrr_top adc ramp sensitivity test clean
 
 all: logic layout
 
@@ -72,6 +72,9 @@ adc: logic python
 
 prearray:
 	$(PYTHON) scripts/make_prearray.py cells/prearray.spice
+
+psrr_top:
+	$(PYTHON) scripts/make_psrr_top.py benches/include/lizfa_input.inc
 
 # ============================================================================
 # Front-end sensitivity, one device perturbed at a time

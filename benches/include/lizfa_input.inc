@@ -192,14 +192,14 @@ cwfb2p fb2p vssa 50f
 cwfb2n fb2n vssa 50f
 cwfb3p fb3p vssa 50f
 cwfb3n fb3n vssa 50f
-xfdum0p fb0p dum0p nbias vdda vssa follower units=2
-xfdum0n fb0n dum0n nbias vdda vssa follower units=2
-xfdum1p fb1p dum1p nbias vdda vssa follower units=2
-xfdum1n fb1n dum1n nbias vdda vssa follower units=2
-xfsyncp fb2p syncp nbias vdda vssa follower units=2
-xfsyncn fb2n syncn nbias vdda vssa follower units=2
-xfdum3p fb3p dum3p nbias vdda vssa follower units=2
-xfdum3n fb3n dum3n nbias vdda vssa follower units=2
+xfdum0p fb0p dum0p nbias vdda vssa follower units=2 width=1.5
+xfdum0n fb0n dum0n nbias vdda vssa follower units=2 width=1.5
+xfdum1p fb1p dum1p nbias vdda vssa follower units=2 width=1.5
+xfdum1n fb1n dum1n nbias vdda vssa follower units=2 width=1.5
+xfsyncp fb2p syncp nbias vdda vssa follower units=2 width=1.5
+xfsyncn fb2n syncn nbias vdda vssa follower units=2 width=1.5
+xfdum3p fb3p dum3p nbias vdda vssa follower units=2 width=1.5
+xfdum3n fb3n dum3n nbias vdda vssa follower units=2 width=1.5
 cwdum0p dum0p vssa 30f
 cwdum0n dum0n vssa 30f
 cwdum1p dum1p vssa 30f
@@ -230,16 +230,16 @@ xpre9 vinp vinn r12 r12 p9p p9n nbias vdda vssa preamp
 xpre10 vinp vinn r16 r8 p10p p10n nbias vdda vssa preamp
 xpre12 vinp vinn r3 r20 p12p p12n nbias vdda vssa preamp
 xpre13 vinp vinn r20 r3 p13p p13n nbias vdda vssa preamp
-xfpre8p p8p q8p nbias vdda vssa follower units=2
-xfpre8n p8n q8n nbias vdda vssa follower units=2
-xfpre9p p9p q9p nbias vdda vssa follower units=2
-xfpre9n p9n q9n nbias vdda vssa follower units=2
-xfpre10p p10p q10p nbias vdda vssa follower units=2
-xfpre10n p10n q10n nbias vdda vssa follower units=2
-xfpre12p p12p q12p nbias vdda vssa follower units=2
-xfpre12n p12n q12n nbias vdda vssa follower units=2
-xfpre13p p13p q13p nbias vdda vssa follower units=2
-xfpre13n p13n q13n nbias vdda vssa follower units=2
+xfpre8p p8p q8p nbias vdda vssa follower units=2 width=2
+xfpre8n p8n q8n nbias vdda vssa follower units=2 width=2
+xfpre9p p9p q9p nbias vdda vssa follower units=2 width=2
+xfpre9n p9n q9n nbias vdda vssa follower units=2 width=2
+xfpre10p p10p q10p nbias vdda vssa follower units=2 width=2
+xfpre10n p10n q10n nbias vdda vssa follower units=2 width=2
+xfpre12p p12p q12p nbias vdda vssa follower units=2 width=2
+xfpre12n p12n q12n nbias vdda vssa follower units=2 width=2
+xfpre13p p13p q13p nbias vdda vssa follower units=2 width=2
+xfpre13n p13n q13n nbias vdda vssa follower units=2 width=2
 cwq8p q8p vssa 30f
 cwq8n q8n vssa 30f
 cwq9p q9p vssa 30f
