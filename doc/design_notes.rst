@@ -202,6 +202,29 @@ Operating points stepping gmin
    core_psrr step gmin again, so core_psrr keeps only the bias and fold
    nodesets.
 
+Rejection runs passing their limit at fast
+   With the clock low the comparators' StrongARM and SR latches are
+   bistable. At fast Newton failed at every AC level, and the solution was
+   not unique (gmin stepping found the balance point, Newton either latched
+   state), which moved the ring's common mode by 0.4 mV. core_psrr now loads
+   the ring with each comparator's input stage (switches, pair, tail, reset
+   and trim network, generated from the cells by scripts/make_psrr_top.py).
+   At tt, without mismatch, this moved no crossing by more than 0.0001 LSB
+   and psrr_db by 0.006 dB (44.180 against 44.174 dB), and cut the run from
+   113 to 75 s. At fast the levels within about 5 LSB of either range end
+   still step gmin with no comparators at all, where most array cells are
+   steered hard, so a fast sample takes about 170 s.
+
+Rejection sample that still times out
+   Slow mismatch sample 9 steps gmin at every AC level and passes the bench's
+   6 minutes after 62 of 72 crossings. Removing the comparators' clock, cal
+   and trim inverters all together lets it converge in 18 iterations, and
+   removing any one group does not. Nodesets on the inverter outputs fixed 3
+   of 5 levels and more nodesets made it worse. gminfactor = 1000 stopped at
+   a wrong point (0.16 mV off), an operating point by transient returned an
+   unsettled one (t0 at 0.707 V against 0.595 V), and itl1, noopiter and
+   looser tolerances did not help. supply_rejection stays open.
+
 Post-TDP amplifier outside the window
    With an 8 um / 1 um pair and a 4.2 kOhm tail the fine taps sat 118 to
    160 mV above the sync comparator's inputs (0.883 V at fast, above the
