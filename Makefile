@@ -63,7 +63,7 @@ test: logic python
 stimulus:
 	$(PYTHON) scripts/make_adc_stimulus.py benches/include/adc_stimulus.inc
 
-adc: logic python
+adc: logic layout python
 	signoff sim signoff/lizfa.toml adc --corner tt
 
 # ============================================================================
@@ -88,7 +88,7 @@ sensitivity: python
 # ============================================================================
 # A record for the datasheet, outside CI.
 
-ramp: logic python
+ramp: logic layout python
 	signoff sim benches/adc_ramp.toml adc_ramp --corner slow
 
 clean:

@@ -2,20 +2,20 @@
 
 LIZFA is a 6-bit, 100 MS/s folding and interpolating ADC on SKY130 that trims the offsets of its fourteen StrongARM comparators at start-up. It digitizes sensed rail voltages for droop telemetry beside the cores of an inference accelerator, while its 1.8 V analog supply carries switching noise. The input is 0.8 Vpp differential about 1.10 V, one LSB is 12.5 mV, and the references come from the system as vrefh = 1.400 V and vrefl = 0.800 V.
 
-The fine path folds twice. Four first-stage folding blocks of cross-coupled pairs (folding factor 4) are amplified and drive two transistor-differential-pair (TDP) folders, whose resistive tails follow the square of their input and so double the folding rate to 8. An amplifier and NMOS source followers drive a 4x resistive ring whose sixteen taps feed eight fine comparators. A coarse flash of three preamplified comparators, two range comparators and one sync comparator on a first-stage fold complete the code. After reset the logic calibrates every comparator with a majority-voted binary search on a two's complement 5-bit capacitive trim, then encodes the cyclic fine code.
+The fine path first amplifies the input against 24 references 4 LSB apart in a preamplifier array whose neighbouring outputs are joined by averaging resistors, which divides the cells' random offsets. Four folding blocks of single pairs (folding factor 4) take every fourth array output and drive two transistor-differential-pair (TDP) folders, whose resistive tails follow the square of their input and so double the folding rate to 8. An amplifier and NMOS source followers drive a 4x resistive ring whose sixteen taps feed eight fine comparators. A coarse flash of three preamplified comparators, two range comparators and one sync comparator on a first-stage fold complete the code. The comparator clocks are staggered by the path delays. After reset the logic calibrates every comparator with a majority-voted binary search on a two's complement 5-bit capacitive trim, then encodes the cyclic fine code. The second-stage folder core (TDPs, amplifiers, followers and ring) is drawn in Magic, and every deck simulates its extracted netlist.
 
 ## 1. Block diagram
 
 ```
- vinp,vinn ─┬─> preamp x5 ─> follower x10 ─> comparator x5 (coarse 16/32/48, range -2/66) ──┐
-            │                                                                                │
- vrefh ── refladder (25 taps, 0.800 to 1.400 V) ── taps to preamps and fold1                 │
- vrefl ─┘   └─> fold1 x4 ─> amp x4 (FB0..FB3) ─┬─ FB2 ─> follower x2 ─> comparator (sync) ──┤
-                                               │   (FB0, FB1, FB3 carry equal dummy loads)   │
-                FB0,FB2 ─> tdp A   FB1,FB3 ─> tdp B ─> amp x2 ─> follower x4 ─> interp       │
-                                                           ring taps ─> comparator x8 (fine) ─┤
- clk ─> clkbuf ─> clkc (coarse, range), clks (sync), clkf (fine)           bias ─> tails    │
- rst_n, clk ─> lizfa_logic (cal FSM, trim[69:0], cal, encoder) <───────────────────────────────┘─> code[5:0]
+ vinp,vinn ─┬─> preamp x5 ─> follower x10 ─> comparator x5 (coarse 16/32/48, range -2/66) ───┐
+            │                                                                                 │
+ vrefh ── refladder (25 taps, 0.800 to 1.400 V) ── taps to preamps and prearray               │
+ vrefl ─┘   └─> prearray (24 precells, averaged) ─> fold1 x4 (FB0..FB3) ─┬─ FB2 ─> follower x2 ─> comparator (sync)
+                                      pbias ─> fold1 PMOS sources        │  (FB0, FB1, FB3 carry equal dummy loads)
+      core (drawn): FB0,FB2 ─> tdp A   FB1,FB3 ─> tdp B ─> amp x2 ─> follower x4 ─> interp    │
+                                                      ring taps ─> comparator x8 (fine) ──────┤
+ clk ─> clkbuf ─> clkc (coarse, range), clks (sync, later), clkf (fine, last)    bias ─> nbias, pbias
+ rst_n, clk ─> lizfa_logic (cal FSM, trim[69:0], cal, encoder) <──────────────────────────────┘─> code[5:0]
 ```
 
 ## 2. Results
@@ -55,7 +55,17 @@ The tests, which CI runs:
 
     make test
 
-Both build the logic image and install the Python packages of requirements.txt where they are missing. CI (`.ci/run`) builds the logic image, runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own run time.
+Both build the logic image, and make adc also the drawn core, and both install the Python packages of requirements.txt where they are missing. CI (`.ci/run`) builds everything from source (`make all`), runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own run time.
+
+The following make targets are records kept outside CI.
+
+| Target | Run |
+|---|---|
+| `make layout` | draws the folder core from layout/core.tcl into build/layout/core.gds |
+| `make layout_png` | renders doc/core_layout.png from that GDS |
+| `make sensitivity` | front-end sensitivity, one device perturbed by 2 mV or 1 % at a time, at tt and slow |
+| `make ramp` | the converter at slow with a 2 LSB/ns ramp through the coarse thresholds |
+| `make prearray`, `make psrr_top`, `make stimulus` | regenerate the generated netlists and stimulus |
 
 ## 4. Tools
 
@@ -64,6 +74,8 @@ Both build the logic image and install the Python packages of requirements.txt w
 | signoff | sign-off of every specification row; only its last line SIGNOFF PASS is signed off |
 | ngspice 45 | transistor benches, with d_cosim for the logic |
 | Icarus Verilog 13 | logic image for d_cosim and the logic tests |
+| Magic and netgen | the drawn core (make layout), its extraction and LVS under signoff |
+| KLayout (Python module of $PYTHON_EXE) | DRC under signoff and the layout picture |
 | Python 3 with pytest and numpy (requirements.txt) | measurement scripts and their tests |
 
 The kit is sky130A under $PDK_ROOT, with the combined device models.
@@ -72,10 +84,11 @@ The kit is sky130A under $PDK_ROOT, with the combined device models.
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, the core parent and the analog top lizfa |
+| cells/ | one SPICE subcircuit a block, the parents prearray and core, and the analog top lizfa |
+| layout/ | Magic Tcl script of the drawn folder core |
 | rtl/ | calibration and encoder logic, d_cosim wrapper |
 | benches/ | ngspice decks and their includes |
-| scripts/ | measurement scripts and the stimulus generator |
+| scripts/ | measurement scripts, generators of netlists and stimulus, the layout picture |
 | signoff/ | sign-off configuration, locked limits and open items |
 | tests/ | tests of the logic and of every measurement script |
 | doc/ | datasheet notes, plan review and design notes |
