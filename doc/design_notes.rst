@@ -336,6 +336,38 @@ Codes wrong at the top of the range at fast
    the revised front end answers it and is not built, so code_errors stays
    open at fast.
 
+Crossed corners
+   Each block's shortest bench was run once without mismatch at six corners
+   that the specification's ranges allow beyond the three locked ones:
+   ss at 100 C and 1.71 V, ss at 0 C and 1.89 V, ff at 100 C and 1.71 V, ff
+   at 0 C and 1.71 V, ss with low resistors and capacitors (0 C, 1.71 V) and
+   ff with high ones (100 C, 1.89 V). They ran from scratch configurations
+   outside the repository, the trim bench at the slow or fast common modes of
+   its process. The following table gives the results.
+
+   ================  ===========  ==========  ==========  ===========  ============
+   Corner            bias_startup core_dc     core_alone  trim range   trim step
+                     (ns)         gaps (LSB)  gap error   (mV)         (mV, mean)
+   ================  ===========  ==========  ==========  ===========  ============
+   ss, 100 C, 1.71   252          0.95-1.03   0.028       54.4         3.66
+   ss, 0 C, 1.89     252          0.91-1.08   0.054       50.3         3.36
+   ff, 100 C, 1.71   190          0.95-1.01   0.020       60.0         4.03
+   ff, 0 C, 1.71     204          0.95-1.03   0.022       45.3         3.04
+   ss, low R and C   212          0.95-1.03   0.024       35.5         2.39
+   ff, high R and C  227          0.96-1.02   0.033       72.6         4.85
+   ================  ===========  ==========  ==========  ===========  ============
+
+   Every block kept working. The trim range misses 36 mV with ss transistors
+   and low capacitors (35.5 mV), because the low MIM corner shrinks the unit
+   against the fixed transistor capacitance of da and db, and the mean step
+   with ff transistors and high capacitors (4.85 mV) leaves no room under
+   5 mV for the local steps. The step follows the PMOS overdrive and the
+   capacitor corner together, about a factor of 2 from one crossed corner to
+   the other, which the 2.4 to 5 mV window just spans. This stays listed
+   (crossed_trim) in signoff/pending. path_ac ran at the same corners. The
+   converter decks, the only benches of clkbuf, decap and the logic, were not
+   run at the crossed corners, for their CPU time.
+
 4. Logic and co-simulation
 ==========================
 
