@@ -345,17 +345,17 @@ Crossed corners
    outside the repository, the trim bench at the slow or fast common modes of
    its process. The following table gives the results.
 
-   ================  ===========  ==========  ==========  ===========  ============
-   Corner            bias_startup core_dc     core_alone  trim range   trim step
-                     (ns)         gaps (LSB)  gap error   (mV)         (mV, mean)
-   ================  ===========  ==========  ==========  ===========  ============
-   ss, 100 C, 1.71   252          0.95-1.03   0.028       54.4         3.66
-   ss, 0 C, 1.89     252          0.91-1.08   0.054       50.3         3.36
-   ff, 100 C, 1.71   190          0.95-1.01   0.020       60.0         4.03
-   ff, 0 C, 1.71     204          0.95-1.03   0.022       45.3         3.04
-   ss, low R and C   212          0.95-1.03   0.024       35.5         2.39
-   ff, high R and C  227          0.96-1.02   0.033       72.6         4.85
-   ================  ===========  ==========  ==========  ===========  ============
+   ==================  ==============  ============  ============  ============  ============
+   Corner              bias_startup    core_dc       core_alone    trim range    trim step
+                       (ns)            gaps (LSB)    gap error     (mV)          (mV, mean)
+   ==================  ==============  ============  ============  ============  ============
+   ss, 100 C, 1.71     252             0.95-1.03     0.028         54.4          3.66
+   ss, 0 C, 1.89       252             0.91-1.08     0.054         50.3          3.36
+   ff, 100 C, 1.71     190             0.95-1.01     0.020         60.0          4.03
+   ff, 0 C, 1.71       204             0.95-1.03     0.022         45.3          3.04
+   ss, low R and C     212             0.95-1.03     0.024         35.5          2.39
+   ff, high R and C    227             0.96-1.02     0.033         72.6          4.85
+   ==================  ==============  ============  ============  ============  ============
 
    Every block kept working. The trim range misses 36 mV with ss transistors
    and low capacitors (35.5 mV), because the low MIM corner shrinks the unit
