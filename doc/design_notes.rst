@@ -399,29 +399,33 @@ Converter run too long
    all) and the step limit was lifted to 0.1 ns.
 
 Measured CPU time
-   The following table gives the ngspice CPU time of one run of each bench,
-   measured with signoff sim on this 8-core machine while seven other runs
-   shared it. The converter decks run 1.0 us of the whole converter with the
-   logic in d_cosim.
+   The following table gives the ngspice CPU time of one run of each bench
+   of the built design, measured with signoff sim on this 8-core machine
+   while four to eight other runs shared it. The converter decks run 1.0 us
+   of the whole converter with the logic in d_cosim.
 
    ==================  =======  ===================  ==========================
    Bench               Corner   CPU time a run       Note
    ==================  =======  ===================  ==========================
-   adc                 tt       922 s                1,746 s with a 20 ps limit
-   adc_ripple          tt       909 s
-   adc_ripple          slow     970 s                1,687 s with a 20 ps limit
-   adc_ripple          fast     864 s                1,634 s with a 20 ps limit
-   comparator_trim     tt       118 to 153 s         20 ps step limit (49 to
-                                a sample             57 s without)
-   comparator_trim     slow     123 to 155 s         20 ps step limit
-   comparator_trim     fast     122 to 137 s         20 ps step limit
-   core_dc             all      15 to 19 s a sample
-   core_psrr           all      89 to 106 s          two AC runs at each crossing
-   bias_startup        tt       about 2 s
+   adc                 tt       809 to 1,620 s       the higher with 8 runs on
+                                                     the machine
+   adc_ripple          fast     about 1,500 s
+   comparator_trim     slow     130 to 154 s         20 ps step limit, ten
+                                a sample             samples
+   comparator_trim     fast     109 to 145 s         20 ps step limit
+   core_dc             all      17 to 26 s a sample
+   core_psrr           tt       75 to 93 s           input stages as ring load
+   core_psrr           slow     66 to 85 s           sample 9 passes 6 minutes
+   core_psrr           fast     157 to 185 s         28 to 42 of 144 AC points
+                                                     step gmin
+   core_alone          all      7 to 10 s
+   path_ac             all      about 50 to 60 s
+   bias_startup        all      about 2 s
    ==================  =======  ===================  ==========================
 
    The trim bench's 90 samples take about 200 CPU minutes, the largest share
-   of CI, the four converter runs about 61 and the 60 core runs about 60.
+   of CI, the six converter runs (four with ripple or at tt, two under
+   mismatch) about 100 and the 93 core runs about 90.
 
 CI time
    The first-cut CI took 4,226 s, with the core benches at their limit. With
