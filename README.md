@@ -20,30 +20,31 @@ The fine path first amplifies the input against 24 references 4 LSB apart in a p
 
 ## 2. Results
 
-The following table gives the figures of the current design. Every figure is from the schematic (hand-written SPICE with junction areas and estimated wire loads) in ngspice with the kit's models. No layout is drawn yet and the model is not built, so no figure comes from an extracted layout or the model, and the crossing and rejection rows, which the specification sets on the extracted core, are measured on the schematic for now. Each run named is the bench of that name in signoff/lizfa.toml, run by `signoff sim signoff/lizfa.toml BENCH --corner CORNER` and again in CI by `signoff run`.
+The following table gives the figures of the current design. Figures are from the schematic (hand-written SPICE with junction areas and estimated wire loads) in ngspice with the kit's models, except that every deck simulates the folder core from its extracted layout (Magic, capacitance only), so the crossing and rejection rows come from the extracted core inside the schematic chain. The model is not built, so no figure comes from it. Each run named is the bench of that name in signoff/lizfa.toml or signoff/core.toml, run by `signoff sim CONFIG BENCH --corner CORNER` and again in CI by `signoff run`.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Calibration, clocks from reset release | 44 | at most 48 | adc, tt | schematic |
-| Staircase levels checked | 20 | at least 20 | adc, tt | schematic |
-| Levels with a wrong code (23 levels) | 0 | 0 | adc, tt | schematic |
-| Comparators that never change state | 0 | 0 | adc, tt | schematic |
-| Supply and reference power, converting | 7.54 mW | at most 12 mW | adc, tt | schematic |
-| Comparator input common modes | 582 to 595 mV (12.9 mV spread) | within 50 mV of each other | adc, tt | schematic |
-| Calibration clocks, 40 mVpp 33 MHz ripple | 44 | at most 48 | adc_ripple, tt, slow and fast | schematic |
-| Levels with a wrong code, with ripple | 0 at tt and slow, 4 at fast, unmet | 0 | adc_ripple, tt, slow and fast | schematic |
-| Comparators that never change state, with ripple | 0 | 0 | adc_ripple, tt, slow and fast | schematic |
-| Residual comparator offset, 30 samples | 2.48 mV at tt, 2.11 mV at slow, 2.67 mV at fast (worst) | at most 3 mV | comparator_trim, tt, slow and fast | schematic |
-| Trim range, 30 samples | 49.5 mV at tt, 43.4 mV at slow, 60.9 mV at fast (smallest) | at least 36 mV | comparator_trim, tt, slow and fast | schematic |
-| Trim step, 30 samples | 3.3 to 3.5 mV at tt, 2.9 to 3.0 mV at slow, 4.1 to 4.3 mV at fast | reported | comparator_trim, tt, slow and fast | schematic |
-| Raw comparator offset, 30 samples | 15.8 mV at tt, 14.8 mV at slow, 23.0 mV at fast (worst) | reported | comparator_trim, tt, slow and fast | schematic |
-| Interpolated crossing gaps, no mismatch | 0.91 to 1.11 LSB at tt, 0.90 to 1.19 at slow, 0.05 to 1.43 at fast | 0.5 to 1.5 LSB | core_dc, tt, slow and fast | schematic |
-| Interpolated crossing gaps, 10 samples | 0.026 to 3.99 LSB at tt, 0.028 to 3.58 at slow, 0.008 to 7.35 at fast, unmet | 0.5 to 1.5 LSB | core_dc, tt, slow and fast | schematic |
-| Supply rejection at 33 MHz, 64 crossings, no mismatch | 40.3 dB at tt, 41.1 dB at slow, 24.3 dB at fast | at least 30 dB | core_psrr, tt, slow and fast | schematic |
-| Supply rejection at 33 MHz, 10 samples | 36.6 dB at tt and 20.7 dB at slow at worst over the samples that keep every crossing (6 of 10 at tt, 7 at slow, none at fast), unmet | at least 30 dB | core_psrr, tt, slow and fast | schematic |
-| Bias start-up, worst of 10 ns and 100 us ramps | 121 ns at tt, 152 ns at slow, 97 ns at fast | at most 1000 ns | bias_startup, tt, slow and fast | schematic |
+| Calibration, clocks from reset release | 44 | at most 48 | adc, tt | schematic, extracted core |
+| Staircase levels checked | 20 | at least 20 | adc, tt | schematic, extracted core |
+| Levels with a wrong code (23 levels) | 0 | 0 | adc, tt | schematic, extracted core |
+| Comparators that never change state | 0 | 0 | adc, tt | schematic, extracted core |
+| Supply and reference power, converting | 9.38 mW | at most 12 mW | adc, tt | schematic, extracted core |
+| Comparator input common modes | 523 to 559 mV at tt, 476 to 524 at slow, 506 to 543 at fast | within 50 mV of each other | adc, tt; adc_ripple, slow and fast | schematic, extracted core |
+| Calibration clocks, levels and idle comparators, 40 mVpp 33 MHz ripple | 44, 20 and 0 | 48, 20 and 0 | adc_ripple, tt, slow and fast | schematic, extracted core |
+| Levels with a wrong code, with ripple | 0 | 0 | adc_ripple, tt, slow and fast | schematic, extracted core |
+| Residual comparator offset, 30 samples | see CI (at most 2.02 mV at fast and 1.45 mV at slow over ten samples at the earlier common modes) | at most 3 mV | comparator_trim, tt, slow and fast | schematic |
+| Trim range, 30 samples | see CI (40.8 mV at slow, 50.4 at tt and 67.3 at fast without mismatch) | at least 36 mV | comparator_trim, tt, slow and fast | schematic |
+| Trim step, mean | 3.38 mV at tt, 2.73 at slow, 4.52 at fast without mismatch; 5.20 mV from code -1 to 0 at 0.475 V at fast, open | 2.4 to 5 mV | comparator_trim and a local-step run, tt, slow and fast | schematic |
+| Interpolated crossing gaps, no mismatch | 0.95 to 1.04 LSB at tt, 0.91 to 1.08 at slow, 0.94 to 1.03 at fast | 0.5 to 1.5 LSB | core_dc, tt, slow and fast | extracted core |
+| Interpolated crossing gaps, 10 samples | 0.68 to 1.31 LSB over the three corners | 0.5 to 1.5 LSB | core_dc, tt, slow and fast | extracted core |
+| Smallest slope at a fine comparator input, 10 samples | 53.7 mV per LSB | at least 25 mV per LSB | core_dc, tt, slow and fast | extracted core |
+| Drawn core alone, gap error, no mismatch | 0.025 LSB at tt, 0.032 at slow, 0.022 at fast | at most 0.5 LSB | core_alone, signoff/core.toml | extracted core |
+| Supply rejection at 33 MHz, 10 samples | 38.6 dB at tt, 35.7 dB at slow, 42.2 dB at fast at worst over 29 samples before the common-mode alignment; slow sample 9 passes the bench's time limit, open | at least 30 dB | core_psrr, tt, slow and fast | extracted core |
+| Clock stagger against the path lags at 62 MHz | clks within 0.23 ns, clkf within 0.22 ns | within 0.5 ns | path_ac and a clkbuf run, tt, slow and fast | schematic, extracted core |
+| Fine path poles at slow | fold node 89.6 MHz, TDP drains 118 MHz (open), amplifier outputs 175 MHz | 90 and 150 MHz | path_ac, slow | schematic, extracted core |
+| Bias start-up, worst of 10 ns and 100 us ramps | 224 ns at tt, 272 ns at slow, 179 ns at fast | at most 1000 ns | bias_startup, tt, slow and fast | schematic |
 
-Rows still open stand in signoff/pending with their reasons, and doc/design_notes.rst records the failures met on the way, the simulation checks and each bench's CPU time. Two faults of the first front end set the open rows: the fold1 cells see only half of each input difference, so mismatch moves the folds (crossing gaps), and at 100 C their transitions widen (the fast corner). The revised front end of the architecture, with an averaged preamplifier array, answers both and is not built yet.
+The drawn core is shown in doc/core_layout.png. Rows still open stand in signoff/pending with their reasons, and doc/design_notes.rst records the failures met on the way, the crossed-corner runs, the simulation checks and each bench's CPU time. doc/design_review.rst gives the findings of the plan and first-cut reviews and what covers each.
 
 ## 3. Use
 
