@@ -215,15 +215,18 @@ Rejection runs passing their limit at fast
    still step gmin with no comparators at all, where most array cells are
    steered hard, so a fast sample takes about 170 s.
 
-Rejection sample that still times out
-   Slow mismatch sample 9 steps gmin at every AC level and passes the bench's
-   6 minutes after 62 of 72 crossings. Removing the comparators' clock, cal
-   and trim inverters all together lets it converge in 18 iterations, and
-   removing any one group does not. Nodesets on the inverter outputs fixed 3
-   of 5 levels and more nodesets made it worse. gminfactor = 1000 stopped at
-   a wrong point (0.16 mV off), an operating point by transient returned an
-   unsettled one (t0 at 0.707 V against 0.595 V), and itl1, noopiter and
-   looser tolerances did not help. supply_rejection stays open.
+Rejection samples that time out
+   Before the common-mode alignment, slow mismatch sample 9 stepped gmin at
+   every AC level and passed the bench's 6 minutes after 62 of 72 crossings.
+   Removing the comparators' clock, cal and trim inverters all together let
+   it converge in 18 iterations, and removing any one group did not. Nodesets
+   on the inverter outputs fixed 3 of 5 levels and more nodesets made it
+   worse. gminfactor = 1000 stopped at a wrong point (0.16 mV off), an
+   operating point by transient returned an unsettled one (t0 at 0.707 V
+   against 0.595 V), and itl1, noopiter and looser tolerances did not help.
+   After the alignment the same sample converged (36.2 dB) in the clean-clone
+   CI run, but three fast samples, at about 170 s of CPU alone, passed the
+   6 minutes on the loaded machine. supply_rejection stays open.
 
 Post-TDP amplifier outside the window
    With an 8 um / 1 um pair and a 4.2 kOhm tail the fine taps sat 118 to

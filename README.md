@@ -32,14 +32,14 @@ The following table gives the figures of the current design. Figures are from th
 | Comparator input common modes | 523 to 559 mV at tt, 476 to 524 at slow, 506 to 543 at fast | within 50 mV of each other | adc, tt; adc_ripple, slow and fast | schematic, extracted core |
 | Calibration clocks, levels and idle comparators, 40 mVpp 33 MHz ripple | 44, 20 and 0 | 48, 20 and 0 | adc_ripple, tt, slow and fast | schematic, extracted core |
 | Levels with a wrong code, with ripple | 0 | 0 | adc_ripple, tt, slow and fast | schematic, extracted core |
-| Residual comparator offset, 30 samples | see CI (at most 2.02 mV at fast and 1.45 mV at slow over ten samples at the earlier common modes) | at most 3 mV | comparator_trim, tt, slow and fast | schematic |
-| Trim range, 30 samples | see CI (40.8 mV at slow, 50.4 at tt and 67.3 at fast without mismatch) | at least 36 mV | comparator_trim, tt, slow and fast | schematic |
+| Residual comparator offset, 30 samples | 2.20 mV at tt, 1.73 mV at slow, 2.86 mV at fast (worst) | at most 3 mV | comparator_trim, tt, slow and fast, clean-clone CI run | schematic |
+| Trim range, 30 samples | 48.8 mV at tt, 39.9 mV at slow, 65.4 mV at fast (smallest) | at least 36 mV | comparator_trim, tt, slow and fast, clean-clone CI run | schematic |
 | Trim step, mean | 3.38 mV at tt, 2.73 at slow, 4.52 at fast without mismatch; 5.20 mV from code -1 to 0 at 0.475 V at fast, open | 2.4 to 5 mV | comparator_trim and a local-step run, tt, slow and fast | schematic |
 | Interpolated crossing gaps, no mismatch | 0.95 to 1.04 LSB at tt, 0.91 to 1.08 at slow, 0.94 to 1.03 at fast | 0.5 to 1.5 LSB | core_dc, tt, slow and fast | extracted core |
-| Interpolated crossing gaps, 10 samples | 0.68 to 1.31 LSB over the three corners | 0.5 to 1.5 LSB | core_dc, tt, slow and fast | extracted core |
-| Smallest slope at a fine comparator input, 10 samples | 53.7 mV per LSB | at least 25 mV per LSB | core_dc, tt, slow and fast | extracted core |
+| Interpolated crossing gaps, 10 samples | 0.73 to 1.26 LSB at tt, 0.68 to 1.31 at slow, 0.77 to 1.28 at fast | 0.5 to 1.5 LSB | core_dc, tt, slow and fast, clean-clone CI run | extracted core |
+| Smallest slope at a fine comparator input, 10 samples | 55.5 mV per LSB at tt, 53.7 at slow, 56.9 at fast | at least 25 mV per LSB | core_dc, tt, slow and fast, clean-clone CI run | extracted core |
 | Drawn core alone, gap error, no mismatch | 0.025 LSB at tt, 0.032 at slow, 0.022 at fast | at most 0.5 LSB | core_alone, signoff/core.toml | extracted core |
-| Supply rejection at 33 MHz, 10 samples | 38.6 dB at tt, 35.7 dB at slow, 42.2 dB at fast at worst over 29 samples before the common-mode alignment; slow sample 9 passes the bench's time limit, open | at least 30 dB | core_psrr, tt, slow and fast | extracted core |
+| Supply rejection at 33 MHz, 10 samples | 37.9 dB at tt, 34.8 dB at slow, 42.5 dB at fast at worst; three fast samples passed the bench's time limit, open | at least 30 dB | core_psrr, tt, slow and fast, clean-clone CI run | extracted core |
 | Clock stagger against the path lags at 62 MHz | clks within 0.23 ns, clkf within 0.22 ns | within 0.5 ns | path_ac and a clkbuf run, tt, slow and fast | schematic, extracted core |
 | Fine path poles at slow | fold node 89.6 MHz, TDP drains 118 MHz (open), amplifier outputs 175 MHz | 90 and 150 MHz | path_ac, slow | schematic, extracted core |
 | Bias start-up, worst of 10 ns and 100 us ramps | 224 ns at tt, 272 ns at slow, 179 ns at fast | at most 1000 ns | bias_startup, tt, slow and fast | schematic |
