@@ -310,4 +310,4 @@ Rows still open stand in signoff/pending.
      - minor
      - At least 25 mV per LSB, fast sets the TDP bias.
      - core_dc prints fine_slope_mv at every corner and sample (at least
-       49 mV per LSB). model_fit is open.
+       53.7 mV per LSB). model_fit is open.
