@@ -112,18 +112,26 @@ def worst(values):
 # Spacing
 # ============================================================================
 
+def fine_matches(table):
+    """For each fine comparator n (taps n and n + 8), its crossings and their
+    match to the expected positions x = n + 8m in the range."""
+    lo, hi = RANGE
+    for n in range(FINE):
+        found = crossings(table["sweep"], table[f"fine{n}"])
+        expected = [n + FINE * m for m in range((hi - n) // FINE + 1)]
+        yield found, match(found, expected)
+
+
 def fine_crossings(table):
-    """Crossings of comparator n (taps n and n + 8) near x = n + 8m in the range.
+    """Crossings of every fine comparator near their expected positions.
 
     Returns the merged sorted positions within the range, the number of
     expected crossings that were not found, and the ends of the window.
     """
     lo, hi = RANGE
     merged, missing, ends = [], 0, [lo - 0.5, hi + 0.5]
-    for n in range(FINE):
-        found = crossings(table["sweep"], table[f"fine{n}"])
-        expected = [n + FINE * m for m in range((hi - n) // FINE + 1)]
-        for target, item in match(found, expected):
+    for found, pairs in fine_matches(table):
+        for target, item in pairs:
             if item is None:
                 missing += 1
             elif target == lo:
@@ -137,12 +145,8 @@ def fine_crossings(table):
 
 def fine_slope(table):
     """Smallest slope magnitude at an expected fine crossing in the range."""
-    lo, hi = RANGE
-    slopes = []
-    for n in range(FINE):
-        found = crossings(table["sweep"], table[f"fine{n}"])
-        expected = [n + FINE * m for m in range((hi - n) // FINE + 1)]
-        slopes += [abs(item[1]) for _, item in match(found, expected) if item is not None]
+    slopes = [abs(item[1]) for _, pairs in fine_matches(table)
+              for _, item in pairs if item is not None]
     if not slopes:
         raise InputError("no fine crossing in the range")
     return min(slopes)
