@@ -319,6 +319,21 @@ Codes one off at tt after calibration
    for the converter decks), and adc at tt reads 0 of 23 levels wrong with
    the same cells.
 
+Known-offset sample reading one code low
+   In the second mismatch sample of known_offsets (adc at tt) the level at
+   x = 10.5 reads 10 as 9, because fine comparator 2 decides 0. A copy of
+   the deck with the ring taps and trim lines written out (same instance
+   list, under signoff's hsa mode, so the same draw) gives two causes that
+   add. The settled input of comparator 2 is only +3.4 mV, against -63 and
+   +69 mV at its neighbours, so its crossing sits at x = 10.45, 0.45 LSB from
+   its ideal place. Calibration left it at trim code 0, within half a step
+   (about 1.7 mV) of its offset with shorted inputs, yet in conversion it
+   reads 0 at +3.4 mV, so its conversion offset differs from the calibrated
+   one by at least 1.7 mV. The same sample moves the coarse and range common
+   modes up by about 33 mV against nominal (580 to 590 mV against 526 to
+   534 mV for the fine ones, power 9.06 mW against 9.38 mW), the sign of a
+   lower bias current. The miss stays open in signoff/pending.
+
 Tighter simulation check of the converter decks
    Each converter figure that a decision sets was checked once with a 20 ps
    step limit (tmax = 20p in the deck) against the 0.1 ns default, at tt
@@ -436,7 +451,10 @@ CI time
    took 2,592 s on 8 cores (signoff's spec check 2,573 s of it) and ended
    SIGNOFF OPEN, with only the rows of signoff/pending missed. That is over
    the 30 minutes aimed at, and the trim samples are the part to shorten
-   first.
+   first. With the revised front end, the drawn core in every deck, 30 trim
+   samples a corner and known_offsets' two mismatch runs of the converter,
+   CI took 4,476 s and passed, with only the rows of signoff/pending missed.
+   That is inside the 120 minutes but well over the 30 aimed at.
 
 6. Build
 ========
