@@ -62,12 +62,12 @@ xdut     vinp vinn vrefh vrefl clk 0
 .options rshunt=1e8
 
 * From scratch the Newton solve of the top level fails, and ngspice then steps
-* gmin at every operating point. These hints on the bias lines and the fold
-* outputs let it converge directly at tt and slow. At fast the points within
-* about 5 LSB of either end of the range still fall back to the gmin steps,
-* where most array cells are steered hard. The array outputs get no hint,
-* because a hint that is exact for one level misleads Newton at the others.
-.nodeset v(nbias)=0.72 v(xdut.pbias)=0.40
+* gmin at every operating point. These hints on the supply, the bias lines
+* and the fold outputs let it converge directly at nearly every level. vdda
+* sits behind 0.5 ohm and 1 nH, and without its hint every level at fast
+* stepped gmin again. The array outputs get no hint, because one that is
+* exact for one level misleads Newton about 8 LSB away.
+.nodeset v(vdda)={vdd} v(nbias)=0.72 v(xdut.pbias)=0.40
 + v(xdut.fb0p)=1.25 v(xdut.fb0n)=1.25 v(xdut.fb1p)=1.25 v(xdut.fb1n)=1.25
 + v(xdut.fb2p)=1.25 v(xdut.fb2n)=1.25 v(xdut.fb3p)=1.25 v(xdut.fb3n)=1.25
 
