@@ -62,14 +62,17 @@ xdut     vinp vinn vrefh vrefl clk 0
 .options rshunt=1e8
 
 * From scratch the Newton solve of the top level fails, and ngspice then steps
-* gmin at every operating point. These hints on the supply, the bias lines
-* and the fold outputs let it converge directly at nearly every level. vdda
-* sits behind 0.5 ohm and 1 nH, and without its hint every level at fast
-* stepped gmin again. The array outputs get no hint, because one that is
-* exact for one level misleads Newton about 8 LSB away.
+* gmin at every operating point. These hints let it converge directly at
+* nearly every level. vdda sits behind 0.5 ohm and 1 nH, and without its
+* hint every level at fast stepped gmin. The end cells' outputs are hinted
+* between their two states, which holds Newton near both ends of the range.
+* The other array outputs get no hint, because one that is exact for one
+* level misleads Newton about 8 LSB away.
 .nodeset v(vdda)={vdd} v(nbias)=0.72 v(xdut.pbias)=0.40
 + v(xdut.fb0p)=1.25 v(xdut.fb0n)=1.25 v(xdut.fb1p)=1.25 v(xdut.fb1n)=1.25
 + v(xdut.fb2p)=1.25 v(xdut.fb2n)=1.25 v(xdut.fb3p)=1.25 v(xdut.fb3n)=1.25
++ v(xdut.xarray.elop)=1.75 v(xdut.xarray.elon)=1.12
++ v(xdut.xarray.ehip)=1.12 v(xdut.xarray.ehin)=1.75
 
 .control
 option klu reltol=1e-4
