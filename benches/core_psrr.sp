@@ -71,8 +71,8 @@ xdut     vinp vinn vrefh vrefl clk 0
 .nodeset v(vdda)={vdd} v(nbias)=0.72 v(xdut.pbias)=0.40
 + v(xdut.fb0p)=1.25 v(xdut.fb0n)=1.25 v(xdut.fb1p)=1.25 v(xdut.fb1n)=1.25
 + v(xdut.fb2p)=1.25 v(xdut.fb2n)=1.25 v(xdut.fb3p)=1.25 v(xdut.fb3n)=1.25
-+ v(xdut.xarray.elop)=1.75 v(xdut.xarray.elon)=1.12
-+ v(xdut.xarray.ehip)=1.12 v(xdut.xarray.ehin)=1.75
++ v(xdut.xarray.elop)={vdd-0.14} v(xdut.xarray.elon)={vdd-0.77}
++ v(xdut.xarray.ehip)={vdd-0.77} v(xdut.xarray.ehin)={vdd-0.14}
 
 .control
 option klu reltol=1e-4
