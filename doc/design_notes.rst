@@ -226,7 +226,28 @@ Rejection samples that time out
    against 0.595 V), and itl1, noopiter and looser tolerances did not help.
    After the alignment the same sample converged (36.2 dB) in the clean-clone
    CI run, but three fast samples, at about 170 s of CPU alone, passed the
-   6 minutes on the loaded machine. supply_rejection stays open.
+   6 minutes on the loaded machine.
+
+Supply node missed by Newton
+   At fast every AC level of core_psrr stepped gmin, about 390 iterations a
+   level, and the run passed its 6 minutes. vdda sits behind the bench's
+   0.5 ohm and 1 nH feed, and Newton's first iterate lost it. A nodeset of
+   vdda at the supply value brought x = 32 to 21 iterations. Near the range
+   ends the first iterate then threw the tails of the array cells next to
+   the crossing to -10 to -21 V, and nodesets on the two end cells' outputs,
+   set between their two states and following vdd so that they stay below
+   the slow supply, cut the levels that still step at fast from 32 to about
+   22. tt and slow now step gmin nowhere, and the crossing table and psrr_db
+   did not move (gains within 5e-6 relative). Ten samples a corner gave at
+   worst 37.9 dB at tt, 34.8 dB at slow and 42.1 dB at fast, at 93 to 120 s,
+   83 to 106 s and 157 to 219 s of CPU a sample on a machine at load 7 to 9,
+   with 16 to 31 operating points still stepping gmin in each fast sample.
+   Nodesets cost time, because ngspice visits every node for each hint on
+   the first iteration (780 hints took 0.24 s an iteration against 6 ms for
+   15). One operating point for both AC runs was not found: ac always solves
+   its own, noise does not run with KLU, and an sp analysis with ports
+   stepped gmin at 3 of 4 trial levels. Source stepping took 343 to 490
+   iterations a point against 355 to 410 for gmin stepping.
 
 Post-TDP amplifier outside the window
    With an 8 um / 1 um pair and a 4.2 kOhm tail the fine taps sat 118 to
@@ -432,9 +453,9 @@ Measured CPU time
                                 a sample             samples
    comparator_trim     fast     109 to 145 s         20 ps step limit
    core_dc             all      17 to 26 s a sample
-   core_psrr           tt       75 to 93 s           input stages as ring load
-   core_psrr           slow     66 to 85 s           sample 9 passes 6 minutes
-   core_psrr           fast     157 to 185 s         28 to 42 of 144 AC points
+   core_psrr           tt       93 to 120 s          no point steps gmin
+   core_psrr           slow     83 to 106 s          no point steps gmin
+   core_psrr           fast     157 to 219 s         16 to 31 of 145 points
                                                      step gmin
    core_alone          all      7 to 10 s
    path_ac             all      about 50 to 60 s
