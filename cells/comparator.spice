@@ -129,10 +129,13 @@ xoutn     out    q      vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1
 * bit steers with the inverted trim4, and a fixed half unit on db re-centres
 * the range on code 0.
 *
-* A unit (one code) is a difference of half a 1x1 um MIM (about 1.3 fF):
-* one MIM to ground with its switch on against the same MIM in series with
-* the rest of its cell with the switch off. Each bit's half on da and half
-* on db differ by half its weight, so a code moves da - db by one unit.
+* A unit (one code) is a difference of half a 1.1 x 1.1 um MIM (about
+* 1.6 fF): one MIM to ground with its switch on against the same MIM in
+* series with the rest of its cell with the switch off. Each bit's half on
+* da and half on db differ by half its weight, so a code moves da - db by
+* one unit. The 1.1 um MIM sets the step near 2.7 mV at slow and 4.6 mV at
+* fast, and a larger MIM share of da and db keeps the low capacitor corner
+* from shrinking the step at ss (36 mV of reach at 0 C, 1.71 V).
 *
 * The bits are made of two cells, each with its own minimum switch. A
 * quarter cell (one MIM over three in series) weighs a quarter MIM and a
@@ -143,139 +146,139 @@ xoutn     out    q      vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1
 * against 4.6 mV at fast and 0.475 V).
 
 * bit 0, one quarter cell a side
-xc0a1t1   da     c0a1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc0a1s1   c0a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc0a1s2   c0a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc0a1s3   c0a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc0a1t1   da     c0a1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc0a1s1   c0a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc0a1s2   c0a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc0a1s3   c0a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc0a1w    c0a1   t0     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc0b1t1   db     c0b1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc0b1s1   c0b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc0b1s2   c0b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc0b1s3   c0b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc0b1t1   db     c0b1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc0b1s1   c0b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc0b1s2   c0b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc0b1s3   c0b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc0b1w    c0b1   t0b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1, two quarter cells a side
-xc1a1t1   da     c1a1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc1a1s1   c1a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc1a1s2   c1a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc1a1s3   c1a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc1a1t1   da     c1a1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1a1s1   c1a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1a1s2   c1a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1a1s3   c1a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc1a1w    c1a1   t1     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1a2t1   da     c1a2   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc1a2s1   c1a2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc1a2s2   c1a2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc1a2s3   c1a2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc1a2t1   da     c1a2   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1a2s1   c1a2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1a2s2   c1a2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1a2s3   c1a2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc1a2w    c1a2   t1     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b1t1   db     c1b1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc1b1s1   c1b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc1b1s2   c1b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc1b1s3   c1b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc1b1t1   db     c1b1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1b1s1   c1b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1b1s2   c1b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1b1s3   c1b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc1b1w    c1b1   t1b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b2t1   db     c1b2   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc1b2s1   c1b2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc1b2s2   c1b2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc1b2s3   c1b2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc1b2t1   db     c1b2   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1b2s1   c1b2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1b2s2   c1b2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1b2s3   c1b2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc1b2w    c1b2   t1b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 2, one full cell a side
-xc2a1t1   da     c2a1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc2a1t2   da     c2a1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc2a1s1   c2a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc2a1s2   c2a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc2a1t1   da     c2a1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc2a1t2   da     c2a1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc2a1s1   c2a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc2a1s2   c2a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc2a1w    c2a1   t2     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2b1t1   db     c2b1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc2b1t2   db     c2b1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc2b1s1   c2b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc2b1s2   c2b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc2b1t1   db     c2b1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc2b1t2   db     c2b1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc2b1s1   c2b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc2b1s2   c2b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc2b1w    c2b1   t2b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 3, two full cells a side
-xc3a1t1   da     c3a1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc3a1t2   da     c3a1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc3a1s1   c3a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc3a1s2   c3a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc3a1t1   da     c3a1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3a1t2   da     c3a1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3a1s1   c3a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3a1s2   c3a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc3a1w    c3a1   t3     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3a2t1   da     c3a2   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc3a2t2   da     c3a2   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc3a2s1   c3a2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc3a2s2   c3a2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc3a2t1   da     c3a2   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3a2t2   da     c3a2   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3a2s1   c3a2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3a2s2   c3a2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc3a2w    c3a2   t3     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3b1t1   db     c3b1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc3b1t2   db     c3b1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc3b1s1   c3b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc3b1s2   c3b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc3b1t1   db     c3b1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3b1t2   db     c3b1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3b1s1   c3b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3b1s2   c3b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc3b1w    c3b1   t3b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3b2t1   db     c3b2   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc3b2t2   db     c3b2   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc3b2s1   c3b2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc3b2s2   c3b2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc3b2t1   db     c3b2   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3b2t2   db     c3b2   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3b2s1   c3b2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3b2s2   c3b2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc3b2w    c3b2   t3b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 4, four full cells a side, on da while trim4 is low
-xc4a1t1   da     c4a1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4a1t2   da     c4a1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4a1s1   c4a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4a1s2   c4a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc4a1t1   da     c4a1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a1t2   da     c4a1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a1s1   c4a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a1s2   c4a1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc4a1w    c4a1   t4b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4a2t1   da     c4a2   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4a2t2   da     c4a2   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4a2s1   c4a2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4a2s2   c4a2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc4a2t1   da     c4a2   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a2t2   da     c4a2   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a2s1   c4a2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a2s2   c4a2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc4a2w    c4a2   t4b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4a3t1   da     c4a3   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4a3t2   da     c4a3   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4a3s1   c4a3   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4a3s2   c4a3   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc4a3t1   da     c4a3   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a3t2   da     c4a3   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a3s1   c4a3   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a3s2   c4a3   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc4a3w    c4a3   t4b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4a4t1   da     c4a4   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4a4t2   da     c4a4   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4a4s1   c4a4   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4a4s2   c4a4   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc4a4t1   da     c4a4   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a4t2   da     c4a4   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a4s1   c4a4   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a4s2   c4a4   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc4a4w    c4a4   t4b    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b1t1   db     c4b1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4b1t2   db     c4b1   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4b1s1   c4b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4b1s2   c4b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc4b1t1   db     c4b1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b1t2   db     c4b1   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b1s1   c4b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b1s2   c4b1   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc4b1w    c4b1   t4     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b2t1   db     c4b2   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4b2t2   db     c4b2   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4b2s1   c4b2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4b2s2   c4b2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc4b2t1   db     c4b2   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b2t2   db     c4b2   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b2s1   c4b2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b2s2   c4b2   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc4b2w    c4b2   t4     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b3t1   db     c4b3   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4b3t2   db     c4b3   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4b3s1   c4b3   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4b3s2   c4b3   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc4b3t1   db     c4b3   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b3t2   db     c4b3   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b3s1   c4b3   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b3s2   c4b3   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc4b3w    c4b3   t4     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b4t1   db     c4b4   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4b4t2   db     c4b4   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4b4s1   c4b4   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xc4b4s2   c4b4   vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xc4b4t1   db     c4b4   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b4t2   db     c4b4   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b4s1   c4b4   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b4s2   c4b4   vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xc4b4w    c4b4   t4     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * fixed half unit on db
-xcfat1    da     cfa    sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcfas1    cfa    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcfas2    cfa    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcfas3    cfa    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcfat1    da     cfa    sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xcfas1    cfa    vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xcfas2    cfa    vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xcfas3    cfa    vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xcfaw     cfa    vssa   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcfbt1    db     cfb    sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcfbs1    cfb    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcfbs2    cfb    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcfbs3    cfb    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xcfbt1    db     cfb    sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xcfbs1    cfb    vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xcfbs2    cfb    vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xcfbs3    cfb    vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xcfbw     cfb    vdda   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Trial capacitor, half a unit on db while cal is high
-xchat1    db     cha    sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xchas1    cha    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xchas2    cha    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xchas3    cha    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xchat1    db     cha    sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xchas1    cha    vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xchas2    cha    vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xchas3    cha    vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xchaw     cha    calx   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dummy on da for the off trial capacitor
-xchdt1    da     chd    sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xchds1    chd    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xchds2    chd    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xchds3    chd    vssa   sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xchdt1    da     chd    sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xchds1    chd    vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xchds2    chd    vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xchds3    chd    vssa   sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xchdw     chd    vssa   vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends comparator
