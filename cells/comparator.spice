@@ -133,9 +133,9 @@ xoutn     out    q      vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1
 * 1.6 fF): one MIM to ground with its switch on against the same MIM in
 * series with the rest of its cell with the switch off. Each bit's half on
 * da and half on db differ by half its weight, so a code moves da - db by
-* one unit. The 1.1 um MIM sets the step near 2.7 mV at slow and 4.6 mV at
-* fast, and a larger MIM share of da and db keeps the low capacitor corner
-* from shrinking the step at ss (36 mV of reach at 0 C, 1.71 V).
+* one unit. The step is near 2.7 mV at slow and 4.6 mV at fast. A 1 um MIM
+* gave 2.6 and 4.4 mV but only 34 mV of reach with ss transistors and low
+* capacitors (0 C, 1.71 V), where this one reaches 36 mV.
 *
 * The bits are made of two cells, each with its own minimum switch. A
 * quarter cell (one MIM over three in series) weighs a quarter MIM and a
