@@ -69,10 +69,17 @@ def decision(volts, vdd):
     raise BenchError(f"out = {volts} V is not a logic level at vdd = {vdd} V")
 
 
-def majority(votes):
-    if len(votes) % 2 == 0 or any(vote not in (0, 1) for vote in votes):
+def majority(votes, total=VOTES):
+    """Value held by more than half of total votes, read from the first ones."""
+    if (total % 2 == 0 or len(votes) > total
+            or any(vote not in (0, 1) for vote in votes)):
         raise BenchError(f"cannot take a majority of {votes}")
-    return 1 if 2 * sum(votes) > len(votes) else 0
+    ones = sum(votes)
+    if 2 * ones > total:
+        return 1
+    if 2 * (len(votes) - ones) > total:
+        return 0
+    raise BenchError(f"{votes} hold no majority of {total}")
 
 
 def find_trip(decide, center, span, tolerance, limit=TRIP_LIMIT_V):
@@ -268,9 +275,19 @@ class Bench:
 
     def search_step(self, cm, previous, trial):
         """One search step with cal = 1: settling clocks, then the votes."""
+        # Four equal votes already hold the majority of seven, so the first
+        # run stops there. A split repeats the step with all seven votes.
+        # Every transient starts from the operating point with the same
+        # step limit, so its first clocks are those of the shorter run.
+        first = (VOTES + 1) // 2
         decisions = self._transient(cm, SEARCH_INPUT_V, 1, previous, trial,
-                                    SETTLE_CLOCKS + VOTES)
-        return decisions[SETTLE_CLOCKS:]
+                                    SETTLE_CLOCKS + first)
+        votes = decisions[SETTLE_CLOCKS:]
+        if len(set(votes)) > 1:
+            decisions = self._transient(cm, SEARCH_INPUT_V, 1, previous,
+                                        trial, SETTLE_CLOCKS + VOTES)
+            votes = decisions[SETTLE_CLOCKS:]
+        return votes
 
 
 def offset(bench, cm, trim, center, span, tolerance):

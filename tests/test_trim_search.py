@@ -55,6 +55,14 @@ def test_majority():
         ts.majority([1, 2, 0])
 
 
+def test_majority_from_first_votes():
+    assert ts.majority([1, 1, 1, 1]) == 1
+    assert ts.majority([0, 0, 0, 0]) == 0
+    for votes in ([1, 1, 1, 0], [0, 1, 1, 1], [1, 1, 1], [1] * 8):
+        with pytest.raises(ts.BenchError):
+            ts.majority(votes)
+
+
 # ============================================================================
 # Bisection
 # ============================================================================
@@ -122,6 +130,38 @@ def test_search_majority_not_first_vote():
     def run_step(previous, trial):
         return [1, 0, 0, 0, 1, 0, 1] if trial >= 0 else [0, 1, 1, 1, 0, 1, 0]
     assert ts.search_trim(run_step) == 15
+
+
+class FakeSimulator:
+    """Answers each transient with out levels from a list of patterns."""
+
+    def __init__(self, *patterns):
+        self.patterns = list(patterns)
+        self.clocks = []
+
+    def run(self, commands):
+        pattern = self.patterns.pop(0)
+        stop = [c for c in commands if c.startswith("tran")][0]
+        clocks = round(float(stop.split()[2].rstrip("n")) / ts.PERIOD_NS)
+        self.clocks.append(clocks)
+        assert len(pattern) == clocks
+        return [f"d{n + 1} = {1.8 * level}\n" for n, level in enumerate(pattern)]
+
+
+def test_search_step_stops_at_four_equal_votes():
+    simulator = FakeSimulator([0, 1, 1, 1, 1])
+    bench = ts.Bench(simulator, 1.8, 1.8)
+    assert bench.search_step(0.5, 0, -8) == [1, 1, 1, 1]
+    assert simulator.clocks == [5]
+
+
+def test_search_step_split_takes_all_votes():
+    simulator = FakeSimulator([1, 0, 0, 1, 0], [1, 0, 0, 1, 0, 1, 1, 0])
+    bench = ts.Bench(simulator, 1.8, 1.8)
+    votes = bench.search_step(0.5, 0, -8)
+    assert votes == [0, 0, 1, 0, 1, 1, 0]
+    assert ts.majority(votes) == 0
+    assert simulator.clocks == [5, 8]
 
 
 # ============================================================================
