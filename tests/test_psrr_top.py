@@ -38,7 +38,7 @@ def test_committed_file_is_current():
 
 def test_input_stage_keeps_pair_switches_and_trim():
     names = {line.split()[0] for line in subckt(generated(), "comparator_input")[1:]}
-    for kept in ("xina", "xinb", "xtail", "xsw", "xsera", "xserbp", "xrda", "xrdb", "xccm", "xst4a"):
+    for kept in ("xina", "xinb", "xtail", "xsw", "xsera", "xserbp", "xrda", "xrdb", "xccm", "xc4a4w"):
         assert kept in names
     assert not names & make_psrr_top.REGENERATION
 

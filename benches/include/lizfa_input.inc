@@ -54,48 +54,126 @@ xina da ip tail tail sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.5
 xinb db in tail tail sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrda da clkbd vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrdb db clkbd vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xct0a da c0a sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcs0a c0a vssa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=3
-xst0a c0a t0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xct0b db c0b sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcs0b c0b vssa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=3
-xst0b c0b t0b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xct1a da c1a sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcs1a c1a vssa sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xst1a c1a t1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xct1b db c1b sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcs1b c1b vssa sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xst1b c1b t1b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xct2a da c2a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
-xcs2a c2a vssa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
-xst2a c2a t2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xct2b db c2b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
-xcs2b c2b vssa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
-xst2b c2b t2b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xct3a da c3a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
-xcs3a c3a vssa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
-xst3a c3a t3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xct3b db c3b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
-xcs3b c3b vssa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
-xst3b c3b t3b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xct4a da c4a sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
-xcs4a c4a vssa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
-xst4a c4a t4b vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xct4b db c4b sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
-xcs4b c4b vssa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
-xst4b c4b t4 vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xcfixa da fa sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcsfixa fa vssa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=3
-xsfixa fa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcfixb db fb sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcsfixb fb vssa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=3
-xsfixb fb vdda vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xctrial db ch sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcstrial ch vssa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=3
-xstrial ch calx vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdum da dh sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcsdum dh vssa sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=3
-xsdum dh vssa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc0a1t1 da c0a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc0a1s1 c0a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc0a1s2 c0a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc0a1s3 c0a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc0a1w c0a1 t0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc0b1t1 db c0b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc0b1s1 c0b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc0b1s2 c0b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc0b1s3 c0b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc0b1w c0b1 t0b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1a1t1 da c1a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1a1s1 c1a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1a1s2 c1a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1a1s3 c1a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1a1w c1a1 t1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1a2t1 da c1a2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1a2s1 c1a2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1a2s2 c1a2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1a2s3 c1a2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1a2w c1a2 t1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1b1t1 db c1b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1b1s1 c1b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1b1s2 c1b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1b1s3 c1b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1b1w c1b1 t1b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1b2t1 db c1b2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1b2s1 c1b2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1b2s2 c1b2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1b2s3 c1b2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc1b2w c1b2 t1b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2a1t1 da c2a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc2a1t2 da c2a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc2a1s1 c2a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc2a1s2 c2a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc2a1w c2a1 t2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2b1t1 db c2b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc2b1t2 db c2b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc2b1s1 c2b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc2b1s2 c2b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc2b1w c2b1 t2b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3a1t1 da c3a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3a1t2 da c3a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3a1s1 c3a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3a1s2 c3a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3a1w c3a1 t3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3a2t1 da c3a2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3a2t2 da c3a2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3a2s1 c3a2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3a2s2 c3a2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3a2w c3a2 t3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3b1t1 db c3b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3b1t2 db c3b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3b1s1 c3b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3b1s2 c3b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3b1w c3b1 t3b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3b2t1 db c3b2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3b2t2 db c3b2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3b2s1 c3b2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3b2s2 c3b2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc3b2w c3b2 t3b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4a1t1 da c4a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a1t2 da c4a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a1s1 c4a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a1s2 c4a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a1w c4a1 t4b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4a2t1 da c4a2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a2t2 da c4a2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a2s1 c4a2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a2s2 c4a2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a2w c4a2 t4b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4a3t1 da c4a3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a3t2 da c4a3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a3s1 c4a3 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a3s2 c4a3 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a3w c4a3 t4b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4a4t1 da c4a4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a4t2 da c4a4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a4s1 c4a4 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a4s2 c4a4 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4a4w c4a4 t4b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4b1t1 db c4b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b1t2 db c4b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b1s1 c4b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b1s2 c4b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b1w c4b1 t4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4b2t1 db c4b2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b2t2 db c4b2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b2s1 c4b2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b2s2 c4b2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b2w c4b2 t4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4b3t1 db c4b3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b3t2 db c4b3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b3s1 c4b3 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b3s2 c4b3 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b3w c4b3 t4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4b4t1 db c4b4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b4t2 db c4b4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b4s1 c4b4 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b4s2 c4b4 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xc4b4w c4b4 t4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcfat1 da cfa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xcfas1 cfa vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xcfas2 cfa vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xcfas3 cfa vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xcfaw cfa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcfbt1 db cfb sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xcfbs1 cfb vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xcfbs2 cfb vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xcfbs3 cfb vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xcfbw cfb vdda vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchat1 db cha sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xchas1 cha vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xchas2 cha vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xchas3 cha vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xchaw cha calx vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xchdt1 da chd sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xchds1 chd vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xchds2 chd vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xchds3 chd vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xchdw chd vssa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends comparator_input
 
 .subckt lizfa_input vinp vinn vrefh vrefl clk cal trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59 trim60 trim61 trim62 trim63 trim64 trim65 trim66 trim67 trim68 trim69 comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 nbias vdda vssa
