@@ -41,13 +41,13 @@ rclock   clock   clk     50
 * ============================================================================
 * Converter, calibration off and trims at zero
 * ============================================================================
-* The top is lizfa with each comparator cut after its input pair, reset and
-* trim switches (make_psrr_top.py writes it). With the clock low the latches
-* of the full comparator are bistable. Newton then failed at fast even in
+* The top is lizfa with each comparator cut after its input switches, pair
+* and reset (make_psrr_top.py writes it). With the clock low the latches of
+* the full comparator are bistable. Newton then failed at fast even in
 * mid-range, and the operating point landed on the balance point or on either
 * state depending on the path, which moved the ring's common mode by 0.4 mV.
 * At tt the cut moved no crossing by more than 0.0001 LSB and psrr_db by
-* 0.006 dB.
+* 0.006 dB, and dropping the trim network as well moved neither further.
 xdut     vinp vinn vrefh vrefl clk 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13
@@ -56,8 +56,7 @@ xdut     vinp vinn vrefh vrefl clk 0
 * ============================================================================
 * Operating point
 * ============================================================================
-* With the clock low the comparator tail and trim nodes float, their switches
-* off. A shunt of 100 Mohm on every node gives them a DC path and draws
+* With the clock low the comparator tail nodes float, their switches off. A shunt of 100 Mohm on every node gives them a DC path and draws
 * nothing that the figures can see.
 .options rshunt=1e8
 

@@ -70,17 +70,36 @@ Uneven trim step across the sign change
 Trim step above 5 mV at the lowest fast common mode
    With the comparators' common modes at 0.47 to 0.56 V the trim bench's fast
    common modes moved to 0.475 to 0.575 V, where the PMOS pair's overdrive and
-   so the step are larger. Without mismatch the mean step at fast is 4.52 to
-   4.64 mV, and at 0.475 V the local steps were 4.58, 5.20, 4.58 and 4.61 mV
-   from code -2 to 2, 4.48 mV from 3 to 4 and 4.83 mV from 7 to 8. The larger
-   bits weigh more than binary (bit 1's minimum switch adds relatively more
-   junction capacitance to its off half), and the sign change collects the
-   shortfall of the four lower bits. A fixed 1 um x 1 um MIM on da and db
-   brought the worst step to 4.95 mV and a 1.5 um square one to 4.73 mV, but
-   either would cut the slow trim range (40.8 mV without mismatch, 39.5 mV
-   at worst over ten samples at the earlier common modes) by 4 to 9 %, close
-   to the 36 mV limit, and neither was run under mismatch. The cell keeps no
-   fixed load, and the local step at fast stays open.
+   so the step are larger. At 0.475 V the step from code -1 to 0 was 5.21 mV
+   against 4.23 to 4.88 mV elsewhere. Bit 1 was one MIM over one MIM behind a
+   minimum switch, so the switch's junction took about Cj/2C off its weight
+   where the other bits lost about Cj/4C, and the sign change collected the
+   shortfall of the four lower bits. Two fixed loads on da and db (1 um and
+   1.5 um square MIMs) brought the step to 4.95 and 4.73 mV but cut the slow
+   range by 4 to 9 % and were not kept. Every bit is now built from cells of
+   four MIMs behind one minimum switch (a quarter cell of one MIM over three,
+   a full cell of two over two), bit 0 one quarter cell a side, bit 1 two,
+   bit 2 one full cell, bit 3 two and bit 4 four, all separate instances. The
+   step at the sign change became 4.37 mV, and the local steps at fast 4.27 to
+   4.88 mV. Read in descending order the same codes gave 4.04 to 4.70 mV, so
+   single steps carry about 0.25 mV of read scatter and the outliers come in
+   pairs that sum to two normal steps.
+
+Trim reach lost to the binary cells
+   The added cells put 5 % more capacitance on da and db and cut the step by
+   4 to 5 %, so the slow range fell to 37.4 mV at worst over ten samples and
+   the reach at ss with low resistors and capacitors to 34.1 mV. The MIMs are
+   now 1.1 um square (unit about 1.6 fF). Without mismatch the local steps at
+   fast are 4.51 to 4.79 mV at 0.475 V, 4.37 to 4.79 mV at 0.525 V and 4.23
+   to 4.74 mV at 0.575 V, and 2.96 to 3.05 mV at slow (0.44 V). da and db
+   carry 59.4 fF at tt, 72.6 fF at slow and 48.6 fF at fast, against 49.7,
+   60.6 and 40.8 fF before, and the decision at slow (1 mV, 0.49 V) takes
+   2.39 ns against 2.20 ns. Ten samples a corner gave residuals of at most
+   1.92, 1.55 and 2.39 mV and ranges of at least 48.1, 38.6 and 65.4 mV (tt,
+   slow, fast). The fast step and the reach at ss with low capacitors both
+   follow the MIM corner, and their ratio stays near 1.94, so no unit leaves
+   a margin on both the 36 mV reach and the 5 mV step at the crossed corners
+   (see Crossed corners).
 
 Mixed votes at one search step
    With the 20 ps step limit, 3 of 450 search steps at fast (30 samples of
@@ -227,6 +246,15 @@ Rejection samples that time out
    After the alignment the same sample converged (36.2 dB) in the clean-clone
    CI run, but three fast samples, at about 170 s of CPU alone, passed the
    6 minutes on the loaded machine.
+
+Trim cells slowing the rejection bench
+   The binary trim cells put 14 comparators' worth of MIM cells and switches
+   into core_psrr's input-stage top, and a tt run rose from 133 to 175 s of
+   CPU. With the clock low the reset holds da and db at ground, so the trim
+   network carries no signal to the ring, and make_psrr_top.py now drops it
+   with the latches. At tt without mismatch the crossings moved by at most
+   1e-5 LSB, the gains by at most 7e-5 relative and psrr_db not at all
+   (39.96 dB), and the run took 52 s of wall time against 119 s.
 
 Supply node missed by Newton
    At fast every AC level of core_psrr stepped gmin, about 390 iterations a
@@ -402,8 +430,13 @@ Crossed corners
    with ff transistors and high capacitors (4.85 mV) leaves no room under
    5 mV for the local steps. The step follows the PMOS overdrive and the
    capacitor corner together, about a factor of 2 from one crossed corner to
-   the other, which the 2.4 to 5 mV window just spans. This stays listed
-   (crossed_trim) in signoff/pending. path_ac ran at the same corners. The
+   the other, which the 2.4 to 5 mV window just spans. With the binary trim
+   cells and 1.1 um MIMs (Trim reach lost to the binary cells) the trim bench
+   was rerun at the two corners that limit it. With ss transistors and low
+   resistors and capacitors the reach is 36.16 mV (the bench prints 36.0 mV,
+   met without margin) and the mean step 2.42 mV. With ff transistors and
+   high ones the mean step is 4.68 mV and the local steps at 0.475 V are 4.65
+   to 4.88 mV, under 5 mV. path_ac ran at the same corners. The
    converter decks, the only benches of clkbuf, decap and the logic, were not
    run at the crossed corners, for their CPU time.
 
@@ -449,9 +482,11 @@ Measured CPU time
    adc                 tt       809 to 1,620 s       the higher with 8 runs on
                                                      the machine
    adc_ripple          fast     about 1,500 s
-   comparator_trim     slow     130 to 154 s         20 ps step limit, ten
-                                a sample             samples
-   comparator_trim     fast     109 to 145 s         20 ps step limit
+   comparator_trim     tt       158 to 183 s         binary trim cells, ten
+                                a sample             samples, before the
+                                                     four-vote stop
+   comparator_trim     slow     138 to 157 s         the same
+   comparator_trim     fast     122 to 162 s         the same
    core_dc             all      17 to 26 s a sample
    core_psrr           tt       93 to 120 s          no point steps gmin
    core_psrr           slow     83 to 106 s          no point steps gmin
@@ -465,6 +500,15 @@ Measured CPU time
    The trim bench's 90 samples take about 200 CPU minutes, the largest share
    of CI, the six converter runs (four with ripple or at tt, two under
    mismatch) about 100 and the 93 core runs about 90.
+
+Trim search time
+   A trim sample costs about 60 ms of CPU a simulated nanosecond in every
+   phase, and the 15 search steps take 44 % of it. Each step now simulates
+   one settling clock and four votes first, and the full seven votes only
+   when those four split, because four equal votes already decide the
+   majority. A tt sample went from 155.6 to 129.4 s, and samples 1 to 3 at
+   slow and at fast gave the same result tables digit for digit, including a
+   fast step that split and ran in full.
 
 CI time
    The first-cut CI took 4,226 s, with the core benches at their limit. With

@@ -17,6 +17,10 @@ REGENERATION = {
     "xoutp", "xoutn",
 }
 
+# Trim buffers and capacitor cells. With the clock low the reset holds da
+# and db at ground, so the trim capacitors carry no signal to the ring.
+TRIM = re.compile(r"x(trim\d|c\d[ab]\d|cf[ab]|ch[ad])")
+
 
 def statements(text):
     """Join continuation lines and drop comments and blank lines."""
@@ -46,10 +50,14 @@ def body(lines, name):
 
 def input_stage(text):
     header, devices = body(statements(text), "comparator")
-    kept = [line for line in devices if line.split()[0].lower() not in REGENERATION]
-    missing = REGENERATION - {line.split()[0].lower() for line in devices}
+    names = [line.split()[0].lower() for line in devices]
+    missing = REGENERATION - set(names)
     if missing:
         raise ValueError("comparator lacks " + ", ".join(sorted(missing)))
+    if not any(TRIM.match(name) for name in names):
+        raise ValueError("comparator lacks its trim network")
+    kept = [line for line, name in zip(devices, names)
+            if name not in REGENERATION and not TRIM.match(name)]
     header = re.sub(r"^\.subckt\s+comparator\b", ".subckt comparator_input", header)
     return [header] + kept + [".ends comparator_input"]
 

@@ -36,11 +36,18 @@ def test_committed_file_is_current():
 # Input stage
 # ============================================================================
 
-def test_input_stage_keeps_pair_switches_and_trim():
+def test_input_stage_keeps_pair_switches_and_reset():
     names = {line.split()[0] for line in subckt(generated(), "comparator_input")[1:]}
-    for kept in ("xina", "xinb", "xtail", "xsw", "xsera", "xserbp", "xrda", "xrdb", "xccm", "xc4a4w"):
+    for kept in ("xina", "xinb", "xtail", "xsw", "xsera", "xserbp", "xrda", "xrdb", "xccm", "xcalp1", "xclkn"):
         assert kept in names
     assert not names & make_psrr_top.REGENERATION
+
+
+def test_input_stage_drops_trim_network():
+    names = {line.split()[0] for line in subckt(generated(), "comparator_input")[1:]}
+    for dropped in ("xtrim0p1", "xtrim4n2", "xc0a1t1", "xc4b4w", "xcfbw", "xchat1", "xchdw"):
+        assert dropped not in names
+    assert not any(make_psrr_top.TRIM.match(name) for name in names)
 
 
 def test_input_stage_keeps_comparator_ports():
@@ -68,6 +75,13 @@ def test_top_keeps_every_other_statement():
 # ============================================================================
 # Bad sources
 # ============================================================================
+
+def test_comparator_without_trim_fails():
+    lines = (ROOT / "cells/comparator.spice").read_text().splitlines()
+    text = "\n".join(line for line in lines if not make_psrr_top.TRIM.match(line.split()[0].lower() if line.split() else ""))
+    with pytest.raises(ValueError):
+        make_psrr_top.input_stage(text)
+
 
 def test_comparator_without_latch_fails():
     text = (ROOT / "cells/comparator.spice").read_text().replace("xlpa ", "xlpx ")

@@ -15,26 +15,6 @@ xcalp1 calb cal vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xcaln1 calb cal vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcalp2 calx calb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcaln2 calx calb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim0p1 t0b trim0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtrim0n1 t0b trim0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim0p2 t0 t0b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtrim0n2 t0 t0b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim1p1 t1b trim1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtrim1n1 t1b trim1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim1p2 t1 t1b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtrim1n2 t1 t1b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim2p1 t2b trim2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtrim2n1 t2b trim2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim2p2 t2 t2b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtrim2n2 t2 t2b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim3p1 t3b trim3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtrim3n1 t3b trim3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim3p2 t3 t3b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtrim3n2 t3 t3b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim4p1 t4b trim4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtrim4n1 t4b trim4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtrim4p2 t4 t4b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtrim4n2 t4 t4b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsera ip calb inp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xserap ip calx inp vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsha ip calx sa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -54,126 +34,6 @@ xina da ip tail tail sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.5
 xinb db in tail tail sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrda da clkbd vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrdb db clkbd vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc0a1t1 da c0a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc0a1s1 c0a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc0a1s2 c0a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc0a1s3 c0a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc0a1w c0a1 t0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc0b1t1 db c0b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc0b1s1 c0b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc0b1s2 c0b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc0b1s3 c0b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc0b1w c0b1 t0b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1a1t1 da c1a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1a1s1 c1a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1a1s2 c1a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1a1s3 c1a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1a1w c1a1 t1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1a2t1 da c1a2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1a2s1 c1a2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1a2s2 c1a2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1a2s3 c1a2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1a2w c1a2 t1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b1t1 db c1b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1b1s1 c1b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1b1s2 c1b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1b1s3 c1b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1b1w c1b1 t1b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1b2t1 db c1b2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1b2s1 c1b2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1b2s2 c1b2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1b2s3 c1b2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc1b2w c1b2 t1b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2a1t1 da c2a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc2a1t2 da c2a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc2a1s1 c2a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc2a1s2 c2a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc2a1w c2a1 t2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2b1t1 db c2b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc2b1t2 db c2b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc2b1s1 c2b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc2b1s2 c2b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc2b1w c2b1 t2b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3a1t1 da c3a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3a1t2 da c3a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3a1s1 c3a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3a1s2 c3a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3a1w c3a1 t3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3a2t1 da c3a2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3a2t2 da c3a2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3a2s1 c3a2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3a2s2 c3a2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3a2w c3a2 t3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3b1t1 db c3b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3b1t2 db c3b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3b1s1 c3b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3b1s2 c3b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3b1w c3b1 t3b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3b2t1 db c3b2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3b2t2 db c3b2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3b2s1 c3b2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3b2s2 c3b2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc3b2w c3b2 t3b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4a1t1 da c4a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a1t2 da c4a1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a1s1 c4a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a1s2 c4a1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a1w c4a1 t4b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4a2t1 da c4a2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a2t2 da c4a2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a2s1 c4a2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a2s2 c4a2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a2w c4a2 t4b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4a3t1 da c4a3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a3t2 da c4a3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a3s1 c4a3 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a3s2 c4a3 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a3w c4a3 t4b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4a4t1 da c4a4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a4t2 da c4a4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a4s1 c4a4 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a4s2 c4a4 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4a4w c4a4 t4b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b1t1 db c4b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b1t2 db c4b1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b1s1 c4b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b1s2 c4b1 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b1w c4b1 t4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b2t1 db c4b2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b2t2 db c4b2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b2s1 c4b2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b2s2 c4b2 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b2w c4b2 t4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b3t1 db c4b3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b3t2 db c4b3 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b3s1 c4b3 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b3s2 c4b3 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b3w c4b3 t4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc4b4t1 db c4b4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b4t2 db c4b4 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b4s1 c4b4 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b4s2 c4b4 vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xc4b4w c4b4 t4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcfat1 da cfa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xcfas1 cfa vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xcfas2 cfa vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xcfas3 cfa vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xcfaw cfa vssa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcfbt1 db cfb sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xcfbs1 cfb vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xcfbs2 cfb vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xcfbs3 cfb vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xcfbw cfb vdda vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xchat1 db cha sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xchas1 cha vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xchas2 cha vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xchas3 cha vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xchaw cha calx vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xchdt1 da chd sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xchds1 chd vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xchds2 chd vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xchds3 chd vssa sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
-xchdw chd vssa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends comparator_input
 
 .subckt lizfa_input vinp vinn vrefh vrefl clk cal trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34 trim35 trim36 trim37 trim38 trim39 trim40 trim41 trim42 trim43 trim44 trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59 trim60 trim61 trim62 trim63 trim64 trim65 trim66 trim67 trim68 trim69 comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 nbias vdda vssa
