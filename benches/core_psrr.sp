@@ -56,8 +56,9 @@ xdut     vinp vinn vrefh vrefl clk 0
 * ============================================================================
 * Operating point
 * ============================================================================
-* With the clock low the comparator tail nodes float, their switches off. A shunt of 100 Mohm on every node gives them a DC path and draws
-* nothing that the figures can see.
+* With the clock low the comparator tail nodes float, their switches off.
+* A shunt of 100 Mohm on every node gives them a DC path and draws nothing
+* that the figures can see.
 .options rshunt=1e8
 
 * From scratch the Newton solve of the top level fails, and ngspice then steps
