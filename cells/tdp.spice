@@ -5,12 +5,17 @@
 .subckt tdp ap an bp bn outp outn vdda vssa
 
 * ============================================================================
-* Drain loads, about 10 kohm
+* Drain loads, about 7.4 kohm
 * ============================================================================
 * The pair A current flows in outn and the pair B current in outp, so the
 * output is RD/RT times the difference of the two source voltages.
-xloadn   outn   vdda   vssa   sky130_fd_pr__res_high_po w=2.85 l=86
-xloadp   outp   vdda   vssa   sky130_fd_pr__res_high_po w=2.85 l=86
+* 10 kohm held the drains to 118 MHz at slow, against some 120 fF of the
+* amplifier's gate and Miller load, drawn wiring, pair junctions and the
+* resistor's own body. RD and RT are both shorter, RT a little more, because
+* the pair's gate-source voltage rises with its current and the drains must
+* keep their level.
+xloadn   outn   vdda   vssa   sky130_fd_pr__res_high_po w=2.85 l=64.5
+xloadp   outp   vdda   vssa   sky130_fd_pr__res_high_po w=2.85 l=64.5
 
 * ============================================================================
 * Pairs
@@ -28,10 +33,10 @@ xbn      outp   bn     sb     vssa  sky130_fd_pr__nfet_01v8_lvt w=10 l=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ============================================================================
-* Source resistors, 12.8 kohm
+* Source resistors, 9.2 kohm
 * ============================================================================
-* Wide and long to hold RD/RT between the halves near 0.1 percent.
-xtaila   sa     vssa   vssa   sky130_fd_pr__res_high_po w=2.85 l=111
-xtailb   sb     vssa   vssa   sky130_fd_pr__res_high_po w=2.85 l=111
+* Wide to hold the body of each resistor near 0.15 percent, one sigma.
+xtaila   sa     vssa   vssa   sky130_fd_pr__res_high_po w=2.85 l=80.5
+xtailb   sb     vssa   vssa   sky130_fd_pr__res_high_po w=2.85 l=80.5
 
 .ends tdp

@@ -12,9 +12,9 @@ set tdp_w            10.0
 set tdp_l            1.0
 set tdp_units        2
 set rd_w             2.85
-set rd_l             86.0
+set rd_l             64.5
 set rt_w             2.85
-set rt_l             111.0
+set rt_l             80.5
 set rd_segments      2
 set rt_segments      2
 
