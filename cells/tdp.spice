@@ -36,7 +36,7 @@ xbn      outp   bn     sb     vssa  sky130_fd_pr__nfet_01v8_lvt w=10 l=1
 * Source resistors, 9.2 kohm
 * ============================================================================
 * Wide to hold the body of each resistor near 0.15 percent, one sigma.
-xtaila   sa     vssa   vssa   sky130_fd_pr__res_high_po w=2.85 l=80.5
-xtailb   sb     vssa   vssa   sky130_fd_pr__res_high_po w=2.85 l=80.5
+xtaila   sa     vssa   vssa   sky130_fd_pr__res_high_po w=2.85 l=80
+xtailb   sb     vssa   vssa   sky130_fd_pr__res_high_po w=2.85 l=80
 
 .ends tdp

@@ -14,7 +14,7 @@ set tdp_units        2
 set rd_w             2.85
 set rd_l             64.5
 set rt_w             2.85
-set rt_l             80.5
+set rt_l             80.0
 set rd_segments      2
 set rt_segments      2
 
