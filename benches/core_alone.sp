@@ -13,7 +13,7 @@ LIZFA drawn folder core alone on a slow input ramp
 * mode are those of fold1 in core_dc at each corner, looked up by supply
 * because the corners differ in supply alone within this deck. The source is
 * fold1's 7.2 kohm load.
-.param fold_peak   = {vdd < 1.75 ? 0.1385 : (vdd > 1.85 ? 0.183 : 0.154)}
+.param fold_peak   = {vdd < 1.75 ? 0.138 : (vdd > 1.85 ? 0.183 : 0.153)}
 .param fold_cm     = {vdd < 1.75 ? 1.24 : (vdd > 1.85 ? 1.23 : 1.27)}
 .param fold_edge   = 5.2
 .param fold_source = 7.2k
