@@ -9,7 +9,7 @@
 * ============================================================================
 * The pair A current flows in outn and the pair B current in outp, so the
 * output is RD/RT times the difference of the two source voltages.
-* 10 kohm held the drains to 118 MHz at slow, against some 120 fF of the
+* 10 kohm held the drains to 118 MHz at slow, against some 110 fF of the
 * amplifier's gate and Miller load, drawn wiring, pair junctions and the
 * resistor's own body. RD and RT are both shorter, RT a little more, because
 * the pair's gate-source voltage rises with its current and the drains must
