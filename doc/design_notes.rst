@@ -209,7 +209,29 @@ Fold node at 66.6 MHz at slow
    11 kOhm loads at 30 uA, and multi-finger devices with single-finger
    perimeters, held the fold node to 66.6 MHz. 8.1 kOhm at 40 uA with the
    right perimeters gives 89.6 MHz, still 0.4 MHz short of the 90 MHz aimed
-   at.
+   at. At slow the fold node carries about 209 fF, of which the PMOS source
+   (74 fF, near triode with 0.2 V across it) and the estimated FB wire
+   (50 fF) are the largest parts, the fold1 drains 49 fF and the TDP gates
+   20 fF. fold1 now runs every current at 9/8 and every resistor at 8/9
+   (loads 7.2 kOhm at 45 uA), with the resistor lengths scaled including
+   their 160 ohm heads, and the fold node reaches 97.5 MHz at slow. Scaling
+   the lengths alone left the currents 1 to 1.5 % short and the slow fold
+   peak at 137.3 mV, and wider pairs (11.25 um) cost 2.7 MHz for 0.8 mV of
+   peak, so the pairs are unchanged. The fold peaks are 153, 138 and 183 mV
+   at tt, slow and fast.
+
+TDP drains at 118 MHz at slow
+   Each TDP drain carries about 110 fF at slow: the post-TDP amplifier's
+   gate and Miller capacitance (52 fF), the drawn wiring (32 fF), the RD
+   body (13.5 fF) and the pair junctions (12 fF). With 11.2 kOhm that gave
+   118 MHz. RD is now 7.4 kOhm (l = 64.5 um) and the drains reach 161 MHz at
+   slow. Shortening RT by the same factor left the fine taps 9.7 mV low at
+   slow, because the lvt pair's gate-source voltage rises with its current,
+   so RT went to 0.72 of its length (9.2 kOhm, l = 80 um), and the fold1
+   loads 0.15 um shorter brought the fold and sync common modes back within
+   2 mV. The fine slope fell from about 66 to 60 mV/LSB without mismatch,
+   and the fine delay's change from 10 to 125 MHz grew by about 0.1 ns at
+   tt and slow (to 1.17 and 1.56 ns), a cause not separated.
 
 Operating points stepping gmin
    A fully steered array cell leaves one output near vdda with every device
@@ -311,7 +333,10 @@ Clock delays drifting with the resistor
    did not settle within the half period at slow. Each delay is now two
    sections of res_high_po into an nfet_01v8 gate, which spread by +18 % and
    -9 %. At 62 MHz clks lands within 0.23 ns of the sync lag and clkf within
-   0.22 ns of the fine lag at every corner.
+   0.22 ns of the fine lag at every corner. After the faster fold node and
+   TDP drains the fine lag is about 0.1 ns shorter, and clkf lands +0.07,
+   +0.31 and -0.09 ns from it and clks -0.08, +0.25 and -0.20 ns from the
+   sync lag (tt, slow, fast), still within 0.5 ns.
 
 Comparator common modes 150 mV apart
    The amplifier's resistor tail made the fine common mode rise about 30 mV
@@ -349,7 +374,12 @@ RD and RT matching
    In core_alone at tt a 1 % change of one RD moved the worst gap by
    0.18 LSB and of one RT by 0.16 LSB, against 0.01 to 0.04 LSB for 2 mV at a
    TDP, amplifier or follower gate. RD and RT are each drawn as interleaved
-   segments with dummies.
+   segments with dummies. The shorter RD and RT of the faster drains raise
+   the body mismatch from 0.132 to 0.152 % (RD) and from 0.116 to 0.136 %
+   (RT), and core_alone's worst gap error over 30 samples from 0.284 to
+   0.329 LSB (slow sample 3, limit 0.5). A wider and longer RT would win this
+   back without loading the drain, but needs a new floorplan in core.tcl and
+   was not tried.
 
 3. Converter
 ============

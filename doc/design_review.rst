@@ -188,7 +188,7 @@ open stand in signoff/pending.
      - blocking
      - Fine-path poles raised, clkc, clks and clkf staggered by the path
        delays.
-     - path_ac at every corner in CI; clkbuf delays within 0.23 ns of the
+     - path_ac at every corner in CI; clkbuf delays within 0.31 ns of the
        path lags (doc/design_notes.rst); make ramp. model_sndr is open.
    * - F5
      - The core benches swept x with DC sweeps, which time out under
@@ -227,9 +227,9 @@ open stand in signoff/pending.
      - 20 ps step limit in the trim search's transients at every corner,
        since a tt search also ended two codes off without it.
      - comparator_trim, 30 samples at every corner in CI. Offset-binary
-       trim steering and the mixed votes are in doc/design_notes.rst. The
-       local step at the lowest fast common mode (5.20 mV) is open
-       (trim_step_fast in signoff/pending).
+       trim steering, the binary trim cells and the mixed votes are in
+       doc/design_notes.rst. Every local step at fast is under 5 mV (at
+       most 4.79 mV without mismatch).
 
 4. Review of the revised plan
 =============================
@@ -290,8 +290,8 @@ Rows still open stand in signoff/pending.
      - The post-TDP amplifier holds the fine path at 57 MHz at slow.
      - major
      - Fold nodes at 90 MHz, stages after the TDP at 150 MHz or more.
-     - path_ac in CI. Open at slow: the fold node reaches 89.6 MHz and the
-       TDP drains 118 MHz (fine_path_bandwidth in signoff/pending).
+     - path_ac in CI. At slow the fold node reaches 97.5 MHz, the TDP
+       drains 161 MHz and the amplifier outputs 182 MHz.
    * - P9
      - The half-period encoder path misses setup by 1.77 ns at slow.
      - major
