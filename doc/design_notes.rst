@@ -411,7 +411,21 @@ Known-offset sample reading one code low
    one by at least 1.7 mV. The same sample moves the coarse and range common
    modes up by about 33 mV against nominal (580 to 590 mV against 526 to
    534 mV for the fine ones, power 9.06 mW against 9.38 mW), the sign of a
-   lower bias current. The miss stays open in signoff/pending.
+   lower bias current. With the binary trim cells the comparators' instance
+   list changed, so both samples are new draws. Each reads one level wrong:
+   sample 1 reads x = 56.5 as 57 (fine comparator 1 early) and sample 2
+   x = 23.5 as 22 (fine comparator 7 late), with common modes spread by 77
+   and 59 mV against 35 mV without mismatch. The miss stays open in
+   signoff/pending.
+
+Ramp through the coarse thresholds
+   make ramp drives the calibrated converter at slow with a 2 LSB/ns ramp
+   through x = 16, 32 and 48 and compares each of 15 sampled codes with the
+   input at its clock edge. On the built design (binary trim cells, faster
+   fold node and TDP drains) every code reads 1 or 2 high and none is a
+   period (16 codes) off, so the coarse, sync and fine decisions of each
+   sample agree. At 2 LSB/ns that is an aperture delay of 0.5 to 1 ns
+   after the edge, the same for every path.
 
 Tighter simulation check of the converter decks
    Each converter figure that a decision sets was checked once with a 20 ps
@@ -509,9 +523,11 @@ Measured CPU time
    ==================  =======  ===================  ==========================
    Bench               Corner   CPU time a run       Note
    ==================  =======  ===================  ==========================
-   adc                 tt       809 to 1,620 s       the higher with 8 runs on
-                                                     the machine
-   adc_ripple          fast     about 1,500 s
+   adc                 tt       about 2,050 s        binary trim cells, 8 runs
+                                                     on the machine; 809 to
+                                                     1,620 s before
+   adc_ripple          all      about 2,050 s        the same
+   adc_ramp            slow     about 2,050 s        make ramp, outside CI
    comparator_trim     tt       158 to 183 s         binary trim cells, ten
                                 a sample             samples, before the
                                                      four-vote stop
@@ -529,7 +545,9 @@ Measured CPU time
 
    The trim bench's 90 samples take about 200 CPU minutes, the largest share
    of CI, the six converter runs (four with ripple or at tt, two under
-   mismatch) about 100 and the 93 core runs about 90.
+   mismatch) about 200 and the 93 core runs about 90. A converter run takes
+   about 35 minutes when eight runs share the machine, against the bench's
+   limit of 45.
 
 Trim search time
    A trim sample costs about 60 ms of CPU a simulated nanosecond in every

@@ -28,20 +28,23 @@ The following table gives the figures of the current design. Figures are from th
 | Staircase levels checked | 20 | at least 20 | adc, tt | schematic, extracted core |
 | Levels with a wrong code (23 levels) | 0 | 0 | adc, tt | schematic, extracted core |
 | Comparators that never change state | 0 | 0 | adc, tt | schematic, extracted core |
-| Supply and reference power, converting | 9.38 mW | at most 12 mW | adc, tt | schematic, extracted core |
-| Comparator input common modes | 523 to 559 mV at tt, 476 to 524 at slow, 506 to 543 at fast | within 50 mV of each other | adc, tt; adc_ripple, slow and fast | schematic, extracted core |
+| Supply and reference power, converting | 9.85 mW | at most 12 mW | adc, tt | schematic, extracted core |
+| Comparator input common modes | 522 to 557 mV at tt, 477 to 524 at slow, 506 to 539 at fast | within 50 mV of each other | adc, tt; adc_ripple, slow and fast | schematic, extracted core |
+| Levels with a wrong code after calibration under mismatch (known_offsets) | 1 in each of 2 samples, open | 0 | adc, tt, samples 1 and 2 | schematic, extracted core |
 | Calibration clocks, levels and idle comparators, 40 mVpp 33 MHz ripple | 44, 20 and 0 | 48, 20 and 0 | adc_ripple, tt, slow and fast | schematic, extracted core |
 | Levels with a wrong code, with ripple | 0 | 0 | adc_ripple, tt, slow and fast | schematic, extracted core |
-| Residual comparator offset, 30 samples | 2.20 mV at tt, 1.73 mV at slow, 2.86 mV at fast (worst) | at most 3 mV | comparator_trim, tt, slow and fast, clean-clone CI run | schematic |
-| Trim range, 30 samples | 48.8 mV at tt, 39.9 mV at slow, 65.4 mV at fast (smallest) | at least 36 mV | comparator_trim, tt, slow and fast, clean-clone CI run | schematic |
-| Trim step, mean | 3.38 mV at tt, 2.73 at slow, 4.52 at fast without mismatch; 5.20 mV from code -1 to 0 at 0.475 V at fast, open | 2.4 to 5 mV | comparator_trim and a local-step run, tt, slow and fast | schematic |
-| Interpolated crossing gaps, no mismatch | 0.95 to 1.04 LSB at tt, 0.91 to 1.08 at slow, 0.94 to 1.03 at fast | 0.5 to 1.5 LSB | core_dc, tt, slow and fast | extracted core |
-| Interpolated crossing gaps, 10 samples | 0.73 to 1.26 LSB at tt, 0.68 to 1.31 at slow, 0.77 to 1.28 at fast | 0.5 to 1.5 LSB | core_dc, tt, slow and fast, clean-clone CI run | extracted core |
-| Smallest slope at a fine comparator input, 10 samples | 55.5 mV per LSB at tt, 53.7 at slow, 56.9 at fast | at least 25 mV per LSB | core_dc, tt, slow and fast, clean-clone CI run | extracted core |
-| Drawn core alone, gap error, no mismatch | 0.025 LSB at tt, 0.032 at slow, 0.022 at fast | at most 0.5 LSB | core_alone, signoff/core.toml | extracted core |
-| Supply rejection at 33 MHz, 10 samples | 37.9 dB at tt, 34.8 dB at slow, 42.5 dB at fast at worst; three fast samples passed the bench's time limit, open | at least 30 dB | core_psrr, tt, slow and fast, clean-clone CI run | extracted core |
-| Clock stagger against the path lags at 62 MHz | clks within 0.23 ns, clkf within 0.22 ns | within 0.5 ns | path_ac and a clkbuf run, tt, slow and fast | schematic, extracted core |
-| Fine path poles at slow | fold node 89.6 MHz, TDP drains 118 MHz (open), amplifier outputs 175 MHz | 90 and 150 MHz | path_ac, slow | schematic, extracted core |
+| Residual comparator offset, 10 samples | 1.92 mV at tt, 1.55 mV at slow, 2.39 mV at fast (worst) | at most 3 mV | comparator_trim, tt, slow and fast | schematic |
+| Trim range, 10 samples | 48.1 mV at tt, 38.6 mV at slow, 65.4 mV at fast (smallest) | at least 36 mV | comparator_trim, tt, slow and fast | schematic |
+| Trim step | mean 3.21 to 3.38 mV at tt, 2.58 to 2.70 at slow, 4.34 to 4.56 at fast over 10 samples; local steps at fast 4.23 to 4.79 mV without mismatch | 2.4 to 5 mV | comparator_trim, 10 samples, and a local-step run at 0.475 to 0.575 V, tt, slow and fast | schematic |
+| Interpolated crossing gaps, no mismatch | 0.95 to 1.01 LSB at tt, 0.95 to 1.03 at slow, 0.92 to 1.05 at fast | 0.5 to 1.5 LSB | core_dc, tt, slow and fast | extracted core |
+| Interpolated crossing gaps, 10 samples | 0.70 to 1.30 LSB at tt, 0.69 to 1.27 at slow, 0.69 to 1.33 at fast | 0.5 to 1.5 LSB | core_dc, tt, slow and fast | extracted core |
+| Smallest slope at a fine comparator input, 10 samples | 49.4 mV per LSB at tt, 48.1 at slow, 50.2 at fast | at least 25 mV per LSB | core_dc, tt, slow and fast | extracted core |
+| Drawn core alone, gap error, no mismatch | 0.018 LSB at tt, 0.017 at slow, 0.023 at fast | at most 0.5 LSB | core_alone, signoff/core.toml | extracted core |
+| Drawn core area | 23,766 um2 | none | layout/core.tcl, pex under signoff/core.toml | extracted layout |
+| Supply rejection at 33 MHz, 10 samples | 39.2 dB at tt, 35.8 dB at slow, 43.4 dB at fast (worst) | at least 30 dB | core_psrr, tt, slow and fast | extracted core |
+| Clock stagger against the path lags at 62 MHz | clks within 0.25 ns, clkf within 0.31 ns | within 0.5 ns | path_ac and a clkbuf run, tt, slow and fast | schematic, extracted core |
+| 2 LSB/ns ramp through the coarse thresholds, 15 samples | every code 1 or 2 high (a fixed aperture delay of 0.5 to 1 ns), none a period off | none a period off | make ramp, slow | schematic, extracted core |
+| Fine path poles at slow | fold node 97.5 MHz, TDP drains 161 MHz, amplifier outputs 182 MHz | 90 and 150 MHz | path_ac, slow | schematic, extracted core |
 | Bias start-up, worst of 10 ns and 100 us ramps | 224 ns at tt, 272 ns at slow, 179 ns at fast | at most 1000 ns | bias_startup, tt, slow and fast | schematic |
 
 The drawn core is shown in doc/core_layout.png. Rows still open stand in signoff/pending with their reasons, and doc/design_notes.rst records the failures met on the way, the crossed-corner runs, the simulation checks and each bench's CPU time. doc/design_review.rst gives the findings of the plan and first-cut reviews and what covers each.
