@@ -484,6 +484,29 @@ Crossed corners
    converter decks, the only benches of clkbuf, decap and the logic, were not
    run at the crossed corners, for their CPU time.
 
+   After the faster fold node and TDP drains, bias_startup, core_dc,
+   core_alone and path_ac were run again at the six corners. The following
+   table gives the results.
+
+   ==================  ==============  ============  ============  ============  ============
+   Corner              bias_startup    core_dc       core_alone    fold node     TDP drains
+                       (ns)            gaps (LSB)    gap error     (MHz)         (MHz)
+   ==================  ==============  ============  ============  ============  ============
+   ss, 100 C, 1.71     252             0.95-1.01     0.018         79.7          157.5
+   ss, 0 C, 1.89       252             0.96-1.03     0.025         98.1          158.4
+   ff, 100 C, 1.71     190             0.93-1.04     0.014         100.0         216.3
+   ff, 0 C, 1.71       204             0.94-1.02     0.019         133.4         221.1
+   ss, low R and C     212             0.94-1.02     0.018         129.9         226.0
+   ff, high R and C    227             0.94-1.02     0.017         83.7          152.0
+   ==================  ==============  ============  ============  ============  ============
+
+   The fold node falls below the 90 MHz that the slow corner is held to at
+   the two hot corners with high resistors and capacitors (79.7 and
+   83.7 MHz), because the loads and the PMOS sources slow down with heat.
+   Every gap and gap error stays inside its limits, and the TDP drains stay
+   above 150 MHz. The fold node at the hot corners is listed (crossed_fold)
+   in signoff/pending.
+
 4. Logic and co-simulation
 ==========================
 
