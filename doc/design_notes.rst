@@ -415,8 +415,15 @@ Known-offset sample reading one code low
    list changed, so both samples are new draws. Each reads one level wrong:
    sample 1 reads x = 56.5 as 57 (fine comparator 1 early) and sample 2
    x = 23.5 as 22 (fine comparator 7 late), with common modes spread by 77
-   and 59 mV against 35 mV without mismatch. The miss stays open in
-   signoff/pending.
+   and 59 mV against 35 mV without mismatch. Written out the same way, the
+   settled input of comparator 1 in sample 1 is -3.2 mV at x = 56.5 (its
+   neighbours -77 and +48 mV), and that of comparator 7 in sample 2 is
+   -2.0 mV at x = 23.5 (comparator 6 at +55 mV). Both crossings sit about
+   0.45 LSB from their places, both comparators decide the sign of their
+   input right, and the trim codes after calibration are small (-3 to +4).
+   In these draws the miss is the placement of the interpolated crossings
+   under mismatch, which the accuracy budget (a gap sigma) does not bound.
+   The miss stays open in signoff/pending.
 
 Ramp through the coarse thresholds
    make ramp drives the calibrated converter at slow with a 2 LSB/ns ramp
@@ -590,7 +597,11 @@ CI time
    first. With the revised front end, the drawn core in every deck, 30 trim
    samples a corner and known_offsets' two mismatch runs of the converter,
    CI took 4,476 s and passed, with only the rows of signoff/pending missed.
-   That is inside the 120 minutes but well over the 30 aimed at.
+   That is inside the 120 minutes but well over the 30 aimed at. With the
+   binary trim cells, the faster fine path and the lighter rejection bench,
+   a whole .ci/run on a clean clone took 4,693 s and ended SIGNOFF PASS for
+   the core and SIGNOFF OPEN for the converter, with only the rows of
+   signoff/pending missed.
 
 6. Build
 ========
