@@ -451,8 +451,8 @@ Codes wrong at the top of the range at fast
    core_dc at fast without mismatch gives fold crossings 3.3 to 3.5 LSB off,
    a TDP swing of 35 mV and a smallest crossing gap of 0.05 LSB, which is
    finding F3 of doc/design_review.rst. The averaged preamplifier array of
-   the revised front end answers it and is not built, so code_errors stays
-   open at fast.
+   the revised front end answered it: adc_ripple at fast reads every level
+   right.
 
 Crossed corners
    Each block's shortest bench was run once without mismatch at six corners

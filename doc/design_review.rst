@@ -311,3 +311,24 @@ Rows still open stand in signoff/pending.
      - At least 25 mV per LSB, fast sets the TDP bias.
      - core_dc prints fine_slope_mv at every corner and sample (at least
        53.7 mV per LSB). model_fit is open.
+
+5. Review of the built converter
+================================
+
+Rows still open stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 30 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Under mismatch most samples place some interpolated crossing over
+       0.5 LSB off; the gap rows don't bound it.
+     - major
+     - None tried yet.
+     - known_offsets (adc, tt, two samples), open in signoff/pending.

@@ -1,8 +1,8 @@
 # LIZFA
 
-LIZFA is a 6-bit, 100 MS/s folding and interpolating ADC on SKY130 that trims the offsets of its fourteen StrongARM comparators at start-up. It digitizes sensed rail voltages for droop telemetry beside the cores of an inference accelerator, while its 1.8 V analog supply carries switching noise. The input is 0.8 Vpp differential about 1.10 V, one LSB is 12.5 mV, and the references come from the system as vrefh = 1.400 V and vrefl = 0.800 V.
+LIZFA is a 6-bit, 100 MS/s folding and interpolating ADC on SKY130 that trims the offsets of its fourteen StrongARM comparators at start-up. It digitizes sensed rail voltages for droop telemetry beside the cores of an inference accelerator, while its 1.8 V analog supply carries switching noise. The input is 0.8 Vpp differential about 1.10 V, one LSB is 12.5 mV, and the references come from the system as vrefh = 1.400 V and vrefl = 0.800 V. The reference ladder between them, 4.8 kOhm nominal, draws 125 uA from the two sources. Every figure here is taken with reference sources of 20 Ohm a side. A larger source resistance compresses the range, and the code centres nearest its ends are the first to read one code off.
 
-The fine path first amplifies the input against 24 references 4 LSB apart in a preamplifier array whose neighbouring outputs are joined by averaging resistors, which divides the cells' random offsets. Four folding blocks of single pairs (folding factor 4) take every fourth array output and drive two transistor-differential-pair (TDP) folders, whose resistive tails follow the square of their input and so double the folding rate to 8. An amplifier and NMOS source followers drive a 4x resistive ring whose sixteen taps feed eight fine comparators. A coarse flash of three preamplified comparators, two range comparators and one sync comparator on a first-stage fold complete the code. The comparator clocks are staggered by the path delays. After reset the logic calibrates every comparator with a majority-voted binary search on a two's complement 5-bit capacitive trim, then encodes the cyclic fine code. The second-stage folder core (TDPs, amplifiers, followers and ring) is drawn in Magic, and every deck simulates its extracted netlist.
+The fine path first amplifies the input against 24 references 4 LSB apart in a preamplifier array whose neighbouring outputs are joined by averaging resistors, which divides the cells' random offsets. Four folding blocks of single pairs (folding factor 4) take every fourth array output and drive two transistor-differential-pair (TDP) folders, whose resistive tails follow the square of their input and so double the folding rate to 8. An amplifier and NMOS source followers drive a 4x resistive ring whose sixteen taps feed eight fine comparators. A coarse flash of three preamplified comparators, two range comparators and one sync comparator on a first-stage fold complete the code. The comparator clocks are staggered by the path delays. After reset the logic calibrates every comparator with a majority-voted binary search on a two's complement 5-bit capacitive trim, then encodes the cyclic fine code. The conversion in the clock right after a step of many LSB can read one code off, so the staircase figures below are read on the second clock of each level. The second-stage folder core (TDPs, amplifiers, followers and ring) is drawn in Magic, and every deck simulates its extracted netlist.
 
 ## 1. Block diagram
 
@@ -25,14 +25,14 @@ The following table gives the figures of the current design. Figures are from th
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
 | Calibration, clocks from reset release | 44 | at most 48 | adc, tt | schematic, extracted core |
-| Staircase levels checked | 20 | at least 20 | adc, tt | schematic, extracted core |
-| Levels with a wrong code (23 levels) | 0 | 0 | adc, tt | schematic, extracted core |
+| Staircase levels checked, read on the second clock of each level | 20 | at least 20 | adc, tt | schematic, extracted core |
+| Levels with a wrong code (23 levels), read on the second clock of each level | 0 | 0 | adc, tt | schematic, extracted core |
 | Comparators that never change state | 0 | 0 | adc, tt | schematic, extracted core |
 | Supply and reference power, converting | 9.85 mW | at most 12 mW | adc, tt | schematic, extracted core |
 | Comparator input common modes | 522 to 557 mV at tt, 477 to 524 at slow, 506 to 539 at fast | within 50 mV of each other | adc, tt; adc_ripple, slow and fast | schematic, extracted core |
-| Levels with a wrong code after calibration under mismatch (known_offsets) | 1 in each of 2 samples, open | 0 | adc, tt, samples 1 and 2 | schematic, extracted core |
-| Calibration clocks, levels and idle comparators, 40 mVpp 33 MHz ripple | 44, 20 and 0 | 48, 20 and 0 | adc_ripple, tt, slow and fast | schematic, extracted core |
-| Levels with a wrong code, with ripple | 0 | 0 | adc_ripple, tt, slow and fast | schematic, extracted core |
+| Levels with a wrong code after calibration under mismatch (known_offsets), read on the second clock of each level | 1 in each of 2 samples, open: in most mismatch samples some interpolated crossing sits more than half an LSB from its place, so a code centre next to it reads the neighbouring code | 0 | adc, tt, samples 1 and 2 | schematic, extracted core |
+| Calibration clocks, levels and idle comparators, 40 mVpp 33 MHz ripple, levels read on the second clock of each level | 44, 20 and 0 | 48, 20 and 0 | adc_ripple, tt, slow and fast | schematic, extracted core |
+| Levels with a wrong code, with ripple, read on the second clock of each level | 0 | 0 | adc_ripple, tt, slow and fast | schematic, extracted core |
 | Residual comparator offset, 10 samples | 1.92 mV at tt, 1.55 mV at slow, 2.39 mV at fast (worst) | at most 3 mV | comparator_trim, tt, slow and fast | schematic |
 | Trim range, 10 samples | 48.1 mV at tt, 38.6 mV at slow, 65.4 mV at fast (smallest) | at least 36 mV | comparator_trim, tt, slow and fast | schematic |
 | Trim step | mean 3.21 to 3.38 mV at tt, 2.58 to 2.70 at slow, 4.34 to 4.56 at fast over 10 samples; local steps at fast 4.23 to 4.79 mV without mismatch | 2.4 to 5 mV | comparator_trim, 10 samples, and a local-step run at 0.475 to 0.575 V, tt, slow and fast | schematic |
