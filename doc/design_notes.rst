@@ -603,6 +603,26 @@ CI time
    the core and SIGNOFF OPEN for the converter, with only the rows of
    signoff/pending missed.
 
+Converter decks past their time-out
+   With core_spacing at tt, slow and fast, a whole .ci/run on a clean clone
+   took 6,894 s and ended SIGNOFF PASS for the core (worst gap error
+   0.329 LSB over 30 samples, slow sample 3) and SIGNOFF FAIL for the
+   converter. adc at tt and adc_ripple at tt and slow had not finished after
+   their 45 minutes with seven other runs on the machine, nor had the two
+   known_offsets samples with one other; adc_ripple at fast finished in
+   43 minutes with 0 levels wrong. Every other row gave the figures of the
+   run before. On the same machine afterwards, with three runs on it, adc at
+   tt took 2,559 s (0 levels wrong, 9.85 mW), known_offsets sample 1 took
+   2,660 s (1 level wrong) and sample 2 did not finish in 2,700 s, against
+   about 2,050 s with eight runs measured before. A nominal trim search at
+   tt took 168 s alone against 129 s before. The machine ran about 1.3 times
+   slower than in the earlier runs, and the converter decks' time-out, at
+   about 1.3 times their earlier CPU time, did not cover that. Raising the
+   time-out to 1.5 times the present CPU time would not end inside CI's
+   120 minutes, because the two known_offsets samples start after the trim
+   samples. The converter decks need restructuring to a shorter CPU time;
+   that has not been done.
+
 6. Build
 ========
 
