@@ -575,9 +575,11 @@ Measured CPU time
 
    The trim bench's 90 samples take about 200 CPU minutes, the largest share
    of CI, the six converter runs (four with ripple or at tt, two under
-   mismatch) about 200 and the 93 core runs about 90. A converter run takes
-   about 35 minutes when eight runs share the machine, against the bench's
-   limit of 45.
+   mismatch) about 200 and the 93 core runs about 90. These times were
+   measured on a machine faster than that of the last CI run. There a
+   converter run took about 35 minutes with eight runs on the machine; on
+   the slower one it takes 43 to more than 45 minutes, against the bench's
+   limit of 45 (Converter decks past their time-out, below).
 
 Trim search time
    A trim sample costs about 60 ms of CPU a simulated nanosecond in every
