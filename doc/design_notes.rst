@@ -526,6 +526,15 @@ Missing image not fatal
    logic deck's figures come from guarded measures, and the test runner
    fails on any error line or missing figure.
 
+Missing image hangs ngspice
+   In a CI run the test that runs the co-simulation deck without its image
+   hit the runner's 600 s time-out. With the image missing, ngspice's Icarus
+   shim can stop with both threads waiting on each other (seen in one run
+   of four on two cores; gdb showed run_vvp and cr_yield_to_sim each in
+   pthread_cond_wait). With the image present, ten runs on two cores each
+   ended in 6 to 9 s. The test runner now fails before starting ngspice when
+   the image is missing.
+
 Garbled test vectors accepted
    Icarus reads x and z digits with %h. The testbench checks every vector
    with $isunknown and stops.

@@ -265,10 +265,12 @@ def run_cosim(folder, image):
     """Run the co-simulation deck as plain ngspice with $ROOT resolved."""
     # ngspice lowercases sim_args, so the image goes into the run folder
     # under a lowercase name, as signoff does with its own copy.
-    local = str(image)
-    if image.exists():
-        shutil.copyfile(image, folder / "logic_image.vvp")
-        local = "./logic_image.vvp"
+    # ngspice's ivlng can hang for good when vvp can't open its image (one run
+    # in four on two cores), so a missing image fails here, before ngspice.
+    if not image.exists():
+        raise RuntimeError(f"no logic image at {image}")
+    shutil.copyfile(image, folder / "logic_image.vvp")
+    local = "./logic_image.vvp"
     include = (ROOT / "benches" / "include" / "logic.inc").read_text()
     include = include.replace("$ROOT/build/logic/lizfa_cosim.vvp", local).replace("$ROOT", str(ROOT))
     (folder / "logic.inc").write_text(include)
@@ -277,7 +279,6 @@ def run_cosim(folder, image):
     top = [deck[0], ".param vdd=1.80 vddd=1.80", *body]
     (folder / "cosim.sp").write_text("\n".join(top) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    # vvp reads standard input when its image is missing
     result = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=folder, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True, timeout=600)
     log = result.stdout + result.stderr

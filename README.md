@@ -30,7 +30,7 @@ The following table gives the figures of the current design. Figures are from th
 | Comparators that never change state | 0 | 0 | adc, tt | schematic, extracted core |
 | Supply and reference power, converting | 9.85 mW | at most 12 mW | adc, tt | schematic, extracted core |
 | Comparator input common modes | 522 to 557 mV at tt, 477 to 524 at slow, 506 to 539 at fast | within 50 mV of each other | adc, tt; adc_ripple, slow and fast | schematic, extracted core |
-| Levels with a wrong code after calibration under mismatch (known_offsets), read on the second clock of each level | 1 in each of 2 samples, open: in most mismatch samples some interpolated crossing sits more than half an LSB from its place, so a code centre next to it reads the neighbouring code | 0 | adc, tt, samples 1 and 2 | schematic, extracted core |
+| Levels with a wrong code after calibration under mismatch (known_offsets), read on the second clock of each level | 1 in each of 2 samples, open: in most mismatch samples some interpolated crossing sits more than half an LSB from its place, so a code centre next to it reads the neighbouring code | 0 | adc, tt, samples 1 and 2, signoff/lizfa_mismatch.toml | schematic, extracted core |
 | Calibration clocks, levels and idle comparators, 40 mVpp 33 MHz ripple, levels read on the second clock of each level | 44, 20 and 0 | 48, 20 and 0 | adc_ripple, tt, slow and fast | schematic, extracted core |
 | Levels with a wrong code, with ripple, read on the second clock of each level | 0 | 0 | adc_ripple, tt, slow and fast | schematic, extracted core |
 | Residual comparator offset, 10 samples | 1.92 mV at tt, 1.55 mV at slow, 2.39 mV at fast (worst) | at most 3 mV | comparator_trim, tt, slow and fast | schematic |
@@ -59,7 +59,7 @@ The tests, which CI runs:
 
     make test
 
-Both build the logic image, and make adc also the drawn core, and both install the Python packages of requirements.txt where they are missing. CI (`.ci/run`) builds everything from source (`make all`), runs `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own run time.
+Both build the logic image, and make adc also the drawn core, and both install the Python packages of requirements.txt where they are missing. CI (`.ci/run`) builds everything from source (`make all`), runs `make test`, runs `signoff run` on every configuration in signoff/, all at once, and prints signoff/pending and its own run time. signoff/lizfa.toml holds the specification's rows, signoff/core.toml the drawn core's, and signoff/lizfa_mismatch.toml the calibration under mismatch (known_offsets).
 
 The following make targets are records kept outside CI.
 
