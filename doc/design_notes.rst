@@ -553,6 +553,25 @@ Converter run too long
    minutes. The staircase now starts right after calibration (1.0 us in
    all) and the step limit was lifted to 0.1 ns.
 
+Charge tolerance
+   Over the first 150 ns of the adc deck at tt, ngspice's rusage gave 4,626
+   accepted and 1,761 rejected time points and 300 s of analysis; three
+   quarters of the CPU time is device loading, and the 0.1 ns step limit
+   binds at few points (0.25 and 0.5 ns cut the time by under 2 %). gear
+   integration was slower. itl4 = 40 changed nothing, so no point was
+   rejected for want of Newton iterations. chgtol = 1e-13 C (default
+   1e-14 C) gave 2,485 and 667 points and 184 s. Whole runs with it, with
+   ten runs on eight cores, took 1,920 to 2,020 s against more than 2,700 s at
+   the default, but calibration went wrong without mismatch: adc at tt
+   read 3 levels wrong (trims -4 for 13 of the 14 comparators), adc_ripple
+   5 at tt and 15 at fast (trims 12 for the eight fine comparators), 0 at
+   slow; both known_offsets samples read 2 and 3 levels wrong. At the
+   default every one of these reads no level wrong but the known_offsets
+   samples' one each, and every trim without mismatch is 0 at tt, slow and
+   fast (CI run below). chgtol stays at its default, and the deck prints each
+   comparator's trim code (trim_comp0 to trim_comp13) so that a run can be
+   compared with another.
+
 Measured CPU time
    The following table gives the ngspice CPU time of one run of each bench
    of the built design, measured with signoff sim on this 8-core machine
@@ -562,10 +581,17 @@ Measured CPU time
    ==================  =======  ===================  ==========================
    Bench               Corner   CPU time a run       Note
    ==================  =======  ===================  ==========================
-   adc                 tt       about 2,050 s        binary trim cells, 8 runs
-                                                     on the machine; 809 to
-                                                     1,620 s before
-   adc_ripple          all      about 2,050 s        the same
+   adc                 tt       about 2,900 s        ten runs on eight cores
+                                                     in the last CI run
+                                                     (3,858 s wall); 2,559 s
+                                                     with three runs; about
+                                                     2,050 s on the faster
+                                                     machine
+   adc, known_offsets  tt       about 3,000 s        the same CI run, samples
+                                                     1 and 2 (4,012 and
+                                                     4,058 s wall)
+   adc_ripple          all      2,560 to 2,850 s     the same CI run (3,361 to
+                                                     3,778 s wall)
    adc_ramp            slow     about 2,050 s        make ramp, outside CI
    comparator_trim     tt       158 to 183 s         binary trim cells, ten
                                 a sample             samples, before the
@@ -584,11 +610,13 @@ Measured CPU time
 
    The trim bench's 90 samples take about 200 CPU minutes, the largest share
    of CI, the six converter runs (four with ripple or at tt, two under
-   mismatch) about 200 and the 93 core runs about 90. These times were
-   measured on a machine faster than that of the last CI run. There a
-   converter run took about 35 minutes with eight runs on the machine; on
-   the slower one it takes 43 to more than 45 minutes, against the bench's
-   limit of 45 (Converter decks past their time-out, below).
+   mismatch) about 200 (about 290 in the last CI run) and the 93 core runs
+   about 90. The rows without a CI run named were measured on a machine
+   faster than that of the last CI runs. There a converter run took about
+   35 minutes with eight runs on the machine; on the slower one it took 43
+   to more than 45 minutes with eight runs, and 56 to 68 minutes with ten
+   runs on eight cores, against the benches' time-out of 102 minutes
+   (Converter decks past their time-out, below).
 
 Trim search time
    A trim sample costs about 60 ms of CPU a simulated nanosecond in every
@@ -612,7 +640,13 @@ CI time
    binary trim cells, the faster fine path and the lighter rejection bench,
    a whole .ci/run on a clean clone took 4,693 s and ended SIGNOFF PASS for
    the core and SIGNOFF OPEN for the converter, with only the rows of
-   signoff/pending missed.
+   signoff/pending missed. With every configuration started at once and the
+   converter time-out at 85 minutes, a whole .ci/run on a clean clone took
+   5,148 s on this slower machine and ended SIGNOFF PASS for the core and
+   SIGNOFF OPEN for lizfa.toml (lizfa spec 5,132 s) and lizfa_mismatch.toml
+   (4,058 s), with only the rows of signoff/pending missed; the trim samples
+   and core benches ran as four of the ten runs on the machine until the
+   converter runs ended.
 
 Converter decks past their time-out
    With core_spacing at tt, slow and fast, a whole .ci/run on a clean clone
@@ -633,6 +667,20 @@ Converter decks past their time-out
    120 minutes, because the two known_offsets samples start after the trim
    samples. The converter decks need restructuring to a shorter CPU time;
    that has not been done.
+
+   The converter deck's CPU time is set by device loading at the default
+   tolerances (Charge tolerance, above). The known_offsets row therefore
+   moved to a configuration of its own, signoff/lizfa_mismatch.toml, which
+   shares the cells, the drawn core and the adc bench with lizfa.toml
+   through signoff/include/lizfa_design.toml, and .ci/run starts every
+   configuration at once, so its two converter runs start with the other
+   four instead of after the trim samples. Ten runs then share eight cores,
+   and a converter run gets about three quarters of a core: in the CI run
+   above the six converter runs started 15 s after CI did and took 3,361 s
+   (adc_ripple, fast), 3,512 s (adc_ripple, slow), 3,778 s (adc_ripple, tt),
+   3,858 s (adc, tt), 4,012 s and 4,058 s (known_offsets samples 1 and 2).
+   The converter benches' time-out is 102 minutes, 1.5 times the longest;
+   a run that reached it would end 102.5 minutes into CI.
 
 6. Build
 ========

@@ -331,4 +331,5 @@ Rows still open stand in signoff/pending.
        0.5 LSB off; the gap rows don't bound it.
      - major
      - None tried yet.
-     - known_offsets (adc, tt, two samples), open in signoff/pending.
+     - known_offsets (adc, tt, two samples) in
+       signoff/lizfa_mismatch.toml, open in signoff/pending.
