@@ -646,7 +646,10 @@ CI time
    SIGNOFF OPEN for lizfa.toml (lizfa spec 5,132 s) and lizfa_mismatch.toml
    (4,058 s), with only the rows of signoff/pending missed; the trim samples
    and core benches ran as four of the ten runs on the machine until the
-   converter runs ended.
+   converter runs ended. With the time-out at 102 minutes, the next whole
+   .ci/run on a clean clone took 4,943 s with the same verdicts; its six
+   converter runs took 3,232 to 3,852 s, with the same codes wrong as
+   before (none but one in each known_offsets sample).
 
 Converter decks past their time-out
    With core_spacing at tt, slow and fast, a whole .ci/run on a clean clone
