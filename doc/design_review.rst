@@ -41,7 +41,9 @@ its severity, the fix and the run or test that covers it.
      - Folds of 28 to 80 mV at the TDP gates give 1 to 8 mV per LSB, so TDP,
        tail and common-mode offsets move crossings by 0.5 LSB sigma.
      - blocking
-     - Four fold amplifiers raise each fold to at least 150 mV peak a gate.
+     - Planned as four fold amplifiers; built instead as the averaged
+       preamplifier array ahead of the folding blocks, which raises each fold
+       to 138 to 185 mV a gate (core_dc, P4).
      - core_dc at tt with 10 samples, TDP slope and offset.
    * - R4
      - The calibration short ties two ring taps that the followers still
@@ -72,13 +74,14 @@ its severity, the fix and the run or test that covers it.
      - major
      - Comparator clocks skewed to match the paths (see S1).
      - Group delays measured at tt (ring taps 5.27 ns, coarse followers
-       0.34 ns, sync followers 5.30 ns). The skew, the slow corner ramp run
-       and the model's use of the delays are open (signoff/pending).
+       0.34 ns, sync followers 5.30 ns). clkbuf skews the clocks (S1, F4);
+       make ramp runs at slow outside CI; the model's use of the delays is
+       open (model_benches in signoff/pending).
    * - R8
      - FB2 alone carries the sync followers, so supply ripple reaches FB0 and
        FB2 differently and the TDP passes the difference.
      - blocking
-     - Equal follower loads on all four fold amplifier outputs.
+     - Equal follower loads on all four fold outputs.
      - core_psrr runs the top level with the sync followers on FB2 and dummy
        followers on FB0, FB1 and FB3.
    * - R9
@@ -115,11 +118,11 @@ A second reading of the plan and the specification gave four more cases.
        doubled instead of cancelling.
      - major
      - The order is coarse and range first, then sync and fine. The
-       measured lags are 4.9 ns for both sync and fine. A run with the fine
-       clock delayed by 2.2 ns calibrated badly, but it ran at the default
-       reltol and proves nothing (F1). All comparators still sample together.
-     - Open (clock_skew in signoff/pending), with the ramp run at
-       2 LSB/ns through the coarse thresholds.
+       measured lags are 4.9 ns for both sync and fine. clkbuf now delays
+       clks and clkf by the sync and fine path lags (F4).
+     - adc and adc_ripple run the staggered clocks in CI; make ramp (2 LSB/ns
+       through the coarse thresholds at slow) and path_ac outside CI, as no
+       row uses them.
    * - S2
      - At 100 C neighbouring fold1 cells overlap, which raises the effective
        cell mismatch and can push crossing gaps outside 0.5 to 1.5 LSB.
@@ -138,9 +141,10 @@ A second reading of the plan and the specification gave four more cases.
      - Comparator outputs had no capture contract, so fine and coarse bits of
        two samples could mix.
      - major
-     - The logic captures every comparator on the falling clock edge, half a
-       period from the decisions. The earliest and latest output changes are
-       given in the datasheet for the flow's input delays.
+     - The logic captures every comparator on the next rising clock edge, a
+       whole period after the coarse decision. The earliest and latest
+       output changes are to be given in the datasheet (pending) for the
+       flow's input delays.
      - adc and adc_ripple. The flow's input delays are open with the flow
        (pending).
 
@@ -188,8 +192,9 @@ open stand in signoff/pending.
      - blocking
      - Fine-path poles raised, clkc, clks and clkf staggered by the path
        delays.
-     - path_ac at every corner in CI; clkbuf delays within 0.31 ns of the
-       path lags (doc/design_notes.rst); make ramp. model_sndr is open.
+     - path_ac at every corner by signoff sim, outside CI as no row uses it;
+       clkbuf delays within 0.31 ns of the path lags (doc/design_notes.rst);
+       make ramp. model_sndr is open.
    * - F5
      - The core benches swept x with DC sweeps, which time out under
        signoff's compatibility mode.
@@ -264,12 +269,13 @@ Rows still open stand in signoff/pending.
      - A gain of 4 and a 300 MHz pole cannot both hold in an array cell.
      - blocking
      - Pole targets from the SNDR row.
-     - path_ac in CI. model_sndr is open.
+     - path_ac by signoff sim, outside CI (in no row). model_sndr is open.
    * - P4
      - 40 um TDP pairs load the fold node to 96 MHz and 73 mV a gate.
      - major
      - TDP pairs of about 10 um by 1 um.
-     - path_ac in CI; fold amplitude 138 to 185 mV a gate in core_dc.
+     - path_ac by signoff sim, outside CI (in no row); fold amplitude 138 to
+       185 mV a gate in core_dc.
    * - P5
      - The plan's CPU figures exceed 30 minutes of CI on 8 cores.
      - minor
@@ -290,8 +296,9 @@ Rows still open stand in signoff/pending.
      - The post-TDP amplifier holds the fine path at 57 MHz at slow.
      - major
      - Fold nodes at 90 MHz, stages after the TDP at 150 MHz or more.
-     - path_ac in CI. At slow the fold node reaches 97.5 MHz, the TDP
-       drains 161 MHz and the amplifier outputs 182 MHz.
+     - path_ac at slow by signoff sim, outside CI (in no row). At slow the
+       fold node reaches 97.5 MHz, the TDP drains 161 MHz and the amplifier
+       outputs 182 MHz.
    * - P9
      - The half-period encoder path misses setup by 1.77 ns at slow.
      - major

@@ -20,7 +20,7 @@ The fine path first amplifies the input against 24 references 4 LSB apart in a p
 
 ## 2. Results
 
-The following table gives the figures of the current design. Figures are from the schematic (hand-written SPICE with junction areas and estimated wire loads) in ngspice with the kit's models, except that every deck simulates the folder core from its extracted layout (Magic, capacitance only), so the crossing and rejection rows come from the extracted core inside the schematic chain. The model is not built, so no figure comes from it. Each run named is the bench of that name in signoff/lizfa.toml (adc through signoff/include/lizfa_design.toml, which signoff/lizfa_mismatch.toml includes too) or signoff/core.toml, run by `signoff sim CONFIG BENCH --corner CORNER` and again in CI by `signoff run`.
+The following table gives the figures of the current design. Figures are from the schematic (hand-written SPICE with junction areas and estimated wire loads) in ngspice with the kit's models, except that every deck simulates the folder core from its extracted layout (Magic, capacitance only), so the crossing and rejection rows come from the extracted core inside the schematic chain. The model is not built, so no figure comes from it. Each run named is the bench of that name in signoff/lizfa.toml (adc through signoff/include/lizfa_design.toml, which signoff/lizfa_mismatch.toml includes too) or signoff/core.toml, run by `signoff sim CONFIG BENCH --corner CORNER` and again in CI by `signoff run`, except path_ac, which no row uses, so CI does not run it.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
