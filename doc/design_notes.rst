@@ -650,6 +650,11 @@ CI time
    .ci/run on a clean clone took 4,943 s with the same verdicts; its six
    converter runs took 3,232 to 3,852 s, with the same codes wrong as
    before (none but one in each known_offsets sample).
+   On a machine whose processor reads AMD EPYC instead of a 2.0 GHz Xeon,
+   the whole .ci/run on a clean clone of the next commit took 2,430 s
+   (lizfa spec 2,417 s, lizfa_mismatch spec 2,146 s) with the same
+   verdicts and codes; its six converter runs took 1,765 to 2,145 s of wall
+   time with ten runs on eight cores.
 
 Converter decks past their time-out
    With core_spacing at tt, slow and fast, a whole .ci/run on a clean clone
